@@ -1,0 +1,32 @@
+* ==============================================================
+* conveyor.spice   Cross-coupled PMOS current conveyor
+* ==============================================================
+
+.subckt conveyor RBL RBLB DL DLB CL VB VDD VSS
+
+* cross-coupled pair, wells on own sources
+* gm of P1 kept below gm of N1, so the input resistance stays positive;
+* the well on the source removes 30 mV of body effect from the stack.
+xp1  DL  DLB RBL  RBL  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xp2  DLB DL  RBLB RBLB sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* diode sinks
+* 14 um2 each for 2 mV of mismatch, near weak inversion for headroom
+xn1  DL  DL  FA VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn2  DLB DLB FB VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* foot switches on CL
+xfa  FA  CL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb  FB  CL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* data-line preset
+* While CL is low, DL and DLB sit at the diode voltage of the mean read
+* current: the sinks' gate charge cannot be built from VSS within one
+* cycle. Half of N1 at half the cell current keeps the density.
+xcp  CLB  CL VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xcn  CLB  CL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpre VPRE VB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd  VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xea  DL  CLB VPRE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xeb  DLB CLB VPRE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends conveyor
