@@ -15,8 +15,10 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(MODE1 VSS) %vd(MODE0 VSS)
 + %vd(WAIT2 VSS) %vd(WAIT1 VSS) %vd(WAIT0 VSS)]
 + [clk_d rst_n_d mode1_d mode0_d wait2_d wait1_d wait0_d] seq_adc
 
-* XSPICE bridges default to 1 ns of delay, so every delay is set here
-.model seq_adc adc_bridge in_low=0.54 in_high=1.26 rise_delay=1p fall_delay=1p
+* One threshold, because a level between in_low and in_high reaches Icarus
+* as X and 0 to X to 1 counts as two rising edges. XSPICE bridges default
+* to 1 ns of delay, so every delay is set here.
+.model seq_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 
 * --------------------------------------------------------------
 * Sequencer and host program

@@ -1,0 +1,64 @@
+* ==============================================================
+* offset.sp   Input-referred offset current, searched at BL
+* ==============================================================
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/readpath.spice
+
+* supplies
+vdd  vdd  0 {vdd}
+vdda vdda 0 {vdd}
+vss  vss  0 0
+vssa vssa 0 0
+
+* sequencer timing at 2.5 ns a cycle
+* Word 1 (holding 1) is read first, so the test read starts from the
+* state that a read of the opposite value leaves; the test read selects
+* no word and sees only the injected current.
+vwl1 wl1s 0 pwl(0 0 2.5n 0 2.55n {vdd} 7.5n {vdd} 7.55n 0)
+rwl1 wl1s wl1 100
+vcl  cls  0 pwl(0 0 2.5n 0 2.55n {vdd} 7.5n {vdd} 7.55n 0 12.5n 0 12.55n {vdd} 17.5n {vdd} 17.55n 0)
+rcl  cls  cl 100
+vsen sens 0 pwl(0 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 15n 0 15.05n {vdd} 17.5n {vdd} 17.55n 0)
+rsen sens sen 100
+vsl  sleep 0 0
+vwe  we    0 0
+vdin din   0 0
+xdut 0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cl we din sen sleep dout vdda vdd vss vssa readpath
+cdout dout 0 5f
+
+* injected sink at BL; a positive value pulls BL like a cell holding 0
+iinj xdut.bl 0 dc 0
+
+.include $ROOT/benches/preset_cells.inc
+.ic v(xdut.vvdd)={vdd}
+.ic v(xdut.xout.d)=0 v(xdut.xout.db)={vdd}
+
+.control
+set num_threads=1
+save v(dout) v(vdd)
+
+* bisection, fixed count of steps
+setplot const
+let lo = -12u
+let hi = 12u
+let step = 0
+while step < 9
+  let mid = (lo + hi) / 2
+  alter iinj dc = mid
+  tran 20p 18n
+  meas tran vsupply find v(vdd) at=1n
+  meas tran dtest find v(dout) at=17.4n
+  let below = dtest lt vsupply / 2
+  set reads_zero = $&below
+  setplot const
+  if $reads_zero
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let input = (lo + hi) / 2 * 1e6
+echo "input_ua = $&input"
+.endc
+.end
