@@ -46,7 +46,7 @@ xcol wlc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb vdda vss column
 set num_threads=1
 save v(xdut.bl) v(xdut.blb) i(vbl) i(vblb)
 + @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsel.xla2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xsel.xla3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsel.xla4.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xsel.xla3.msky130_fd_pr__pfet_01v8[id]
 
 * read point of the whole path
 tran 10p 30n
@@ -54,8 +54,7 @@ meas tran vsense find v(xdut.blb) at=29n
 meas tran ila1 find @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[id] at=29n
 meas tran ila2 find @m.xdut.xsel.xla2.msky130_fd_pr__pfet_01v8[id] at=29n
 meas tran ila3 find @m.xdut.xsel.xla3.msky130_fd_pr__pfet_01v8[id] at=29n
-meas tran ila4 find @m.xdut.xsel.xla4.msky130_fd_pr__pfet_01v8[id] at=29n
-let iload = abs(ila1) + abs(ila2) + abs(ila3) + abs(ila4)
+let iload = abs(ila1) + abs(ila2) + abs(ila3)
 
 * column at that voltage
 alter vbl  dc = tran1.vsense

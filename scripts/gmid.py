@@ -28,7 +28,8 @@ ROW_STEP   = 0.05
 TARGETS    = (20, 15, 10)
 GAIN_AT    = 15
 VT_CURRENT = 0.1e-6
-PEAK_FLOOR = 1e-15
+GMID_FLOOR = 1e-15
+GAIN_FLOOR = 1e-12
 PNG_LIMIT  = 60_000
 WORKERS    = 2
 
@@ -79,9 +80,9 @@ CORNERS = (
 DEVICES = (
     Device("nfet_01v8",     0.15),
     Device("nfet_01v8",     0.50),
-    Device("nfet_01v8",     1.60),
+    Device("nfet_01v8",     2.40),
+    Device("pfet_01v8",     0.15),
     Device("pfet_01v8",     0.50),
-    Device("pfet_01v8",     1.00),
     Device("nfet_01v8_lvt", 0.35),
     Device("pfet_01v8_lvt", 0.35),
 )
@@ -104,7 +105,7 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "sf_cold":
 # --------------------------------------------------------------
 
 def gm_over_id(vgs, current):
-    """gm/ID as the slope of ln(ID) against VGS; NaN where ID is not positive."""
+    """gm/ID as the slope of ln(ID) against VGS, NaN where ID is not positive."""
     vgs = np.asarray(vgs, dtype=float)
     current = np.asarray(current, dtype=float)
     if vgs.shape != current.shape or vgs.size < 3:
@@ -116,11 +117,11 @@ def gm_over_id(vgs, current):
     return np.gradient(logarithm, vgs)
 
 
-def peak_index(gm_id, current, floor=PEAK_FLOOR):
-    """Index of the weak-inversion peak of gm/ID, ignoring currents below the floor."""
-    usable = np.isfinite(gm_id) & (np.asarray(current) >= floor)
+def peak_index(gm_id):
+    """Index of the largest gm/ID of the sweep."""
+    usable = np.isfinite(gm_id)
     if not usable.any():
-        raise GmidError("no point of the sweep is above the current floor")
+        raise GmidError("no point of the sweep has a gm/ID")
     return int(np.flatnonzero(usable)[np.argmax(np.asarray(gm_id)[usable])])
 
 
@@ -168,10 +169,16 @@ class Curve:
 
 
 def curve(vgs, current, gds):
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.asarray(current, dtype=float)
     gm_id = gm_over_id(vgs, current)
     with np.errstate(divide="ignore", invalid="ignore"):
-        gain = gm_id * np.asarray(current) / np.asarray(gds)
-    return Curve(np.asarray(vgs, dtype=float), np.asarray(current, dtype=float), gm_id, gain, peak_index(gm_id, current))
+        gain = gm_id * current / np.asarray(gds, dtype=float)
+
+    # Slopes below the floors are simulator resolution, not device behaviour, so they are blanked.
+    gm_id[current < GMID_FLOOR] = np.nan
+    gain[current < GAIN_FLOOR] = np.nan
+    return Curve(vgs, current, gm_id, gain, peak_index(gm_id))
 
 
 def figures(shape, width, length):
@@ -231,8 +238,8 @@ def deck(corner, library, devices=DEVICES):
         result.append(f"wrdata {file} " + " ".join(f"cur{k}" for k in range(len(devices))))
         return result
 
-    # gds is taken from the terminal currents at a small drain step, not from the model's
-    # operating point, because the latter leaves out the series resistance that gm sees.
+    # gds comes from terminal currents, like gm. The model's operating-point gds reads up to
+    # 5% above the terminal value at high current.
     lines += [
         "",
         ".control",
@@ -437,7 +444,8 @@ def readme(summary):
         "## 1 Devices",
         "",
         f"The core devices of the read path are characterised at the lengths that the design uses, each at W = {WIDTH:g} um "
-        f"with nf = 1 and junction areas for a {EXTENSION} um diffusion extension. The devices and their files are listed below.",
+        f"with nf = 1 and junction areas for a {EXTENSION} um diffusion extension. Narrow-width effects at "
+        "smaller widths are not covered. The devices and their files are listed below.",
         "",
         "| device | L (um) | table | plot |",
         "|---|---|---|---|",
@@ -461,7 +469,7 @@ def readme(summary):
         "",
         "## 3 Bias and derivation",
         "",
-        f"|VGS| is swept from 0 to VDD in {STEP * 1000:g} mV steps at |VDS| = VDD/2, with source and bulk at their rail. "
+        f"The gate voltage is swept from 0 to VDD in {STEP * 1000:g} mV steps at |VDS| = VDD/2, with source and bulk at their rail. "
         "For PMOS devices every voltage and current is a magnitude. gm/ID is the slope of ln(ID) against VGS, and gds is "
         f"taken from a {DRAIN_STEP * 1000:g} mV step of |VDS| either way, so the intrinsic gain is gm/gds. The device tables keep every "
         f"{ROW_STEP * 1000:g} mV point.",
@@ -474,12 +482,14 @@ def readme(summary):
         "left empty where gm/ID never reaches it. The last crossing is used because pfet_01v8 has a second hump in gm/ID "
         "below about 1 uA/um, and an earlier crossing would lie on the low-current branch below the main channel.",
         "",
+        f"gm/ID is left empty where ID is below {GMID_FLOOR * 1e15:g} fA, and the gain where ID is below {GAIN_FLOOR * 1e12:g} pA, "
+        "because the simulator does not resolve the slopes there. "
         "The simulator's gmin and abstol are set to 1e-18 because the default 1e-12 S would add a floor of about 1 pA "
         "and hide the subthreshold slope at -40 C.",
         "",
         "## 4 Results",
         "",
-        "The table below gives the figures at gm/ID = 20, where the conveyor and latch devices are biased, at three corners. "
+        "The table below gives Vt, the bias point at gm/ID = 20 and the gain at gm/ID = 15 at three corners. "
         "Every corner and every figure is in summary.csv.",
         "",
         "| device | L (um) | corner | Vt (V) | ID/W at gm/ID 20 (uA/um) | VGS at gm/ID 20 (V) | gain at gm/ID 15 (V/V) |",
@@ -554,7 +564,8 @@ def generate(out, work):
         f"W = {WIDTH:g} um, |VDS| = VDD/2, currents per um of width",
         f"vt_v is |VGS| at ID = {VT_CURRENT * 1e6:g} uA x W/L (constant current)",
         "figures at a gm/ID are read where gm/ID last falls through it and are empty where it never reaches it",
-        "gm_id_max_per_v is the largest gm/ID of the sweep above 1 fA",
+        "gm_id_max_per_v is the largest gm/ID of the sweep",
+        "gm/ID is left empty below 1 fA and gain below 1 pA, where the simulator does not resolve the slopes",
         "ioff_pa_um is ID at VGS = 0 and |VDS| = VDD, at ff_hot only",
     ], SUMMARY_COLUMNS, summary_rows)
     (out / "README.md").write_text(readme(summary))
@@ -566,9 +577,9 @@ def check(out):
     out = Path(out)
     problems = []
 
-    def attempt(action):
+    def attempt(action, *arguments):
         try:
-            action()
+            action(*arguments)
         except GmidError as error:
             problems.append(str(error))
 
@@ -622,8 +633,8 @@ def check(out):
             raise GmidError(f"{path}: missing or without the notice on its first line")
 
     for device in DEVICES:
-        attempt(lambda: device_table(device))
-        attempt(lambda: picture(device))
+        attempt(device_table, device)
+        attempt(picture, device)
     attempt(summary_table)
     attempt(page)
     return problems

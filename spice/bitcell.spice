@@ -3,9 +3,10 @@
 * ==============================================================
 
 .subckt bitcell WL BL BLB VDDA VSS
-* access: long channel sets the read current near 30 uA at tt
-xna1 BL  WL Q   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xna2 BLB WL QB  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* access: long channel sets the read current near 20 uA at tt, which
+* keeps the bias energy and the pass-device drop inside their budgets
+xna1 BL  WL Q   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna2 BLB WL QB  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down: twice the access width keeps the read disturb small
 xnd1 Q   QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

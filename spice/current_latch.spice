@@ -5,9 +5,11 @@
 .subckt current_latch DL DLB SEN OUT OUTB VVDD VDD VSS
 
 * SEN buffer on VDD
-xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Plain PMOS at L = 0.15 leak about 50 nA/um at ff_hot, so every PMOS
+* that is off in sleep is drawn at L = 0.5.
+xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2p SENI SENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2p SENI SENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2n SENI SENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror copies of N1 and N2

@@ -1,0 +1,264 @@
+# ==============================================================
+# measure.py   Read, delay and wake figures from waveforms
+# ==============================================================
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from readpath.waves import WaveError, crossings, first_crossing, load, sample, span, supply
+
+READ_COLUMNS  = ("time", "sen", "cl", "exp", "dout", "bl", "blb")
+DELAY_COLUMNS = ("time", "sen", "cl", "exp", "dout")
+WAKE_COLUMNS  = ("time", "sleep", "sen", "cl", "exp", "dout", "vvdd")
+
+TOLERANCE = 0.1
+
+
+# --------------------------------------------------------------
+# Reads and verdicts
+# --------------------------------------------------------------
+
+@dataclass
+class Read:
+    index:    int
+    t_sen:    float
+    t_off:    float
+    t_cl:     float
+    t_end:    float
+    expected: int
+    correct:  bool = False
+    reason:   str  = ""
+
+
+def find_reads(waves, vdd):
+    """Every rising SEN crossing of VDD/2, with its window, expected value and verdict."""
+    time, half = waves.time, vdd / 2
+    rises = crossings(time, waves["sen"], half, "rise")
+    reads = []
+    for index, t_sen in enumerate(rises):
+        t_sen = float(t_sen)
+        t_end = float(rises[index + 1]) if index + 1 < len(rises) else float(time[-1])
+        read = Read(index    = index,
+                    t_sen    = t_sen,
+                    t_off    = first_crossing(time, waves["sen"], half, "fall", after=t_sen),
+                    t_cl     = first_crossing(time, waves["cl"], half, "fall", after=t_sen),
+                    t_end    = t_end,
+                    expected = int(sample(time, waves["exp"], t_sen) > half))
+        read.correct, read.reason = judge(time, waves["dout"], read, vdd)
+        reads.append(read)
+    return reads
+
+
+def judge(time, dout, read, vdd):
+    """Verdict and reason of one read from DOUT over [t_sen, t_end]."""
+    if read.t_off is None:
+        return False, "SEN never falls"
+    limit = TOLERANCE * vdd
+    rail  = vdd if read.expected else 0.0
+
+    for label, at in (("SEN fall", read.t_off), ("window end", read.t_end)):
+        value = sample(time, dout, at)
+        if abs(value - rail) > limit:
+            return False, f"DOUT is {value:.3f} V at {label}, {rail:.3f} V expected"
+
+    start  = sample(time, dout, read.t_sen)
+    window = span(time, dout, read.t_sen, read.t_end)
+    if read.expected and window.min() < start - limit:
+        return False, f"DOUT falls {start - window.min():.3f} V below its start"
+    if not read.expected and window.max() > start + limit:
+        return False, f"DOUT rises {window.max() - start:.3f} V above its start"
+    return True, ""
+
+
+def last_crossing(time, dout, read, vdd):
+    """Last DOUT crossing of VDD/2 in [t_sen, t_end], or None."""
+    found = crossings(time, dout, vdd / 2, "any")
+    found = found[(found >= read.t_sen) & (found <= read.t_end)]
+    return float(found[-1]) if found.size else None
+
+
+def largest(values):
+    """Worst of a set of figures where larger is worse."""
+    values = list(values)
+    if not values:
+        raise WaveError("no values to pick the largest from")
+    return max(values)
+
+
+def smallest_passing(waits, verdicts):
+    """Smallest wait whose read is correct, or None."""
+    passing = [wait for wait, correct in zip(waits, verdicts) if correct]
+    return min(passing) if passing else None
+
+
+# --------------------------------------------------------------
+# Subcommands
+# --------------------------------------------------------------
+
+def measure_read(path, vdd, listing=None):
+    """Figures of the read bench: correct_reads, reads_seen, bl_diff_mv."""
+    waves = load(path, READ_COLUMNS)
+    reads = find_reads(waves, vdd)
+    if not reads:
+        raise WaveError(f"{waves.path}: SEN never rises through {vdd / 2:.3f} V")
+
+    differences = []
+    for read in reads:
+        if read.t_cl is None or read.t_cl > read.t_end:
+            raise WaveError(f"{waves.path}: read {read.index} has no CL fall before the next read")
+        difference = span(waves.time, waves["bl"] - waves["blb"], read.t_sen, read.t_cl)
+        differences.append(float(np.abs(difference).max()))
+
+    if listing is not None:
+        report(reads, listing)
+    return {"correct_reads": sum(read.correct for read in reads),
+            "reads_seen":    len(reads),
+            "bl_diff_mv":    largest(differences) * 1e3}
+
+
+def measure_delay(path, vdd, number, listing=None):
+    """Figure of the delay bench: sen_to_dout_ns of one read."""
+    waves = load(path, DELAY_COLUMNS)
+    reads = find_reads(waves, vdd)
+    if listing is not None:
+        report(reads, listing)
+    if not 0 <= number < len(reads):
+        raise WaveError(f"{waves.path}: read {number} asked, {len(reads)} seen")
+
+    read = reads[number]
+    if not read.correct:
+        raise WaveError(f"{waves.path}: read {number} is wrong: {read.reason}")
+    crossing = last_crossing(waves.time, waves["dout"], read, vdd)
+    if crossing is None:
+        raise WaveError(f"{waves.path}: DOUT never crosses {vdd / 2:.3f} V in read {number}, "
+                        "so it has no delay")
+    return {"sen_to_dout_ns": (crossing - read.t_sen) * 1e9}
+
+
+def measure_change(base_path, loaded_path, vdd, number, listing=None):
+    """Figure of the delay_cbl bench: change of one read's delay with the load."""
+    base   = measure_delay(base_path, vdd, number, listing)["sen_to_dout_ns"]
+    loaded = measure_delay(loaded_path, vdd, number, listing)["sen_to_dout_ns"]
+    return {"base_ns":    base,
+            "loaded_ns":  loaded,
+            "change_pct": abs(loaded - base) / base * 100}
+
+
+def wake_run(path, vdd):
+    """SLEEP edge, VVDD there, and the first read after it, of one wake file."""
+    waves  = load(path, WAKE_COLUMNS)
+    t_wake = first_crossing(waves.time, waves["sleep"], vdd / 2, "fall")
+    if t_wake is None:
+        raise WaveError(f"{waves.path}: SLEEP never falls through {vdd / 2:.3f} V")
+    after = [read for read in find_reads(waves, vdd) if read.t_sen >= t_wake]
+    if not after:
+        raise WaveError(f"{waves.path}: no read after SLEEP falls")
+    return waves, t_wake, sample(waves.time, waves["vvdd"], t_wake), after[0]
+
+
+def measure_wake(paths, waits, vdd, listing=None):
+    """Figures of the wake bench over one file per wait."""
+    if len(paths) != len(waits):
+        raise WaveError(f"{len(paths)} files for {len(waits)} waits")
+    if len(set(waits)) != len(waits):
+        raise WaveError(f"repeated wait in {waits}")
+
+    runs = [wake_run(path, vdd) for path in paths]
+    if listing is not None:
+        for wait, (waves, t_wake, vvdd, read) in zip(waits, runs):
+            print(f"wait {wait}  {waves.path}", file=listing)
+            report([read], listing)
+
+    wait = smallest_passing(waits, [run[3].correct for run in runs])
+    if wait is None:
+        reasons = "; ".join(f"wait {w}: {run[3].reason}" for w, run in zip(waits, runs))
+        raise WaveError(f"no wait reads correctly ({reasons})")
+
+    waves, t_wake, _, read = runs[waits.index(wait)]
+    crossing = last_crossing(waves.time, waves["dout"], read, vdd)
+    if crossing is None:
+        raise WaveError(f"{waves.path}: DOUT never crosses {vdd / 2:.3f} V after wake, "
+                        "so it has no wake time")
+    return {"wait_cycles":      wait,
+            "sleep_to_dout_ns": (crossing - t_wake) * 1e9,
+            "vvdd_at_wake_mv":  largest(run[2] for run in runs) * 1e3}
+
+
+# --------------------------------------------------------------
+# Output
+# --------------------------------------------------------------
+
+DECIMALS = {"ns": 4, "mv": 3, "pct": 3}
+
+
+def report(reads, stream):
+    """One line a read: index, time, expected value, verdict and reason."""
+    for read in reads:
+        verdict = "correct" if read.correct else "wrong"
+        print(f"read {read.index:3d}  {read.t_sen * 1e9:10.3f} ns  expected {read.expected}  "
+              f"{verdict:7s}  {read.reason}".rstrip(), file=stream)
+
+
+def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    decimals = DECIMALS.get(name.rsplit("_", 1)[-1], 6)
+    return f"{name} = {value:.{decimals}f}"
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m readpath.measure")
+    parser.add_argument("--vdd", help="supply voltage in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--list", action="store_true", help="print a line a read on stderr")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    read = commands.add_parser("read", help="correct reads and bit-line difference")
+    read.add_argument("file")
+
+    delay = commands.add_parser("delay", help="SEN to DOUT delay of one read")
+    delay.add_argument("file")
+    delay.add_argument("--read", type=int, required=True, dest="number")
+
+    change = commands.add_parser("change", help="change of one read's delay with a heavier load")
+    change.add_argument("base")
+    change.add_argument("loaded")
+    change.add_argument("--read", type=int, required=True, dest="number")
+
+    wake = commands.add_parser("wake", help="smallest passing wait and wake time")
+    wake.add_argument("files", nargs="+")
+    wake.add_argument("--waits", type=int, nargs="+", required=True)
+
+    # --vdd and --list are accepted after the subcommand as well as before it
+    for command in (read, delay, change, wake):
+        command.add_argument("--vdd", dest="vdd_late", help=argparse.SUPPRESS)
+        command.add_argument("--list", action="store_true", dest="list_late", help=argparse.SUPPRESS)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = parse(argv)
+    try:
+        vdd = supply(options.vdd_late if options.vdd_late is not None else options.vdd)
+        listing = sys.stderr if (options.list or options.list_late) else None
+        if options.command == "read":
+            figures = measure_read(options.file, vdd, listing)
+        elif options.command == "delay":
+            figures = measure_delay(options.file, vdd, options.number, listing)
+        elif options.command == "change":
+            figures = measure_change(options.base, options.loaded, vdd, options.number, listing)
+        else:
+            figures = measure_wake(options.files, options.waits, vdd, listing)
+    except WaveError as error:
+        print(f"measure {options.command}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
