@@ -39,10 +39,10 @@ save v(dout) v(vdd)
 
 * bisection, fixed count of steps
 setplot const
-let lo = -12u
-let hi = 12u
+let lo = -30u
+let hi = 30u
 let step = 0
-while step < 9
+while step < 10
   let mid = (lo + hi) / 2
   alter iinj dc = mid
   tran 20p 18n

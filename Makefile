@@ -1,0 +1,50 @@
+# ==============================================================
+# Makefile   Build, read and test the column read path
+# ==============================================================
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+VVP     := build/cosim/cosim_top.vvp
+
+.PHONY: build read test pytest signoff gmid column clean
+
+# --------------------------------------------------------------
+# Build
+# --------------------------------------------------------------
+
+build: $(VVP)
+
+$(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/sequencer.sv benches/rtl/cosim_top.sv
+
+column:
+	$(PYTHON) scripts/column.py
+
+gmid:
+	$(PYTHON) scripts/gmid.py --work build/gmid
+
+# --------------------------------------------------------------
+# Main job: whole-circuit read at tt
+# --------------------------------------------------------------
+
+read: build
+	signoff sim signoff/readpath.toml read --corner tt --schematic --out build/read
+
+# --------------------------------------------------------------
+# Tests
+# --------------------------------------------------------------
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

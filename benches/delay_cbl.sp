@@ -1,0 +1,72 @@
+* ==============================================================
+* delay_cbl.sp   Delay bench with the bit-line capacitance doubled
+* ==============================================================
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/readpath.spice
+.include $ROOT/benches/seq_drive.spice
+
+* supplies; the drivers have their own
+vdd  vdd  0 {vdd}
+vdda vdda 0 {vdd}
+vdrv vdrv 0 {vdd}
+vss  vss  0 0
+vssa vssa 0 0
+
+* alternating mode: one read from sleep, then eight back to back
+* Read 3 returns 1 right after a read of 0, at the sequencer's own
+* 2.5 ns from WL and CL to SEN.
+vclk clks 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 4n 0 4.05n {vdd})
+rrst rsts rst_n 100
+vm1 mode1 0 {vdd}
+vm0 mode0 0 0
+vw2 wait2 0 0
+vw1 wait1 0 0
+vw0 wait0 0 {vdd}
+
+xseq clk rst_n mode1 mode0 wait2 wait1 wait0
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ cl we din sen sleep exp busy vdrv vss seq_drive
+
+* two read paths on one sequencer, the second with heavier bit lines
+xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ cl we din sen sleep dout vdda vdd vss vssa readpath
+xcbl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ cl we din sen sleep doutc vdda vdd vss vssa readpath
+
+xload  dout  vss vss vdd vdd doutb  sky130_fd_sc_hd__inv_1
+xloadc doutc vss vss vdd vdd doutcb sky130_fd_sc_hd__inv_1
+cdout  dout  0 5f
+cdoutc doutc 0 5f
+
+* about 40 fF more on each bit line, its estimated capacitance: 20 fF of
+* wire, 9 fF of pass-device junction and 11 fF of cells and switches
+xbl  xcbl.bl  vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xblb xcbl.blb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* opposing current at BL: the 6 sigma offset allowance and the leakage of
+* fifteen cells at ff_hot, against every read of 1
+iopp  xdut.bl 0 dc {ioffset + ileak}
+iopp2 xcbl.bl 0 dc {ioffset + ileak}
+.param ioffset = 12u
+.param ileak   = 0.1u
+
+* awake rail, DOUT low
+.include $ROOT/benches/preset_cells.inc
+.include $ROOT/benches/preset_cells_cbl.inc
+.ic v(xdut.vvdd)={vdd} v(xdut.xlat.a)={vdd} v(xdut.xlat.ab)={vdd}
+.ic v(xdut.xout.d)=0 v(xdut.xout.db)={vdd}
+.ic v(xcbl.vvdd)={vdd} v(xcbl.xlat.a)={vdd} v(xcbl.xlat.ab)={vdd}
+.ic v(xcbl.xout.d)=0 v(xcbl.xout.db)={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(sen) v(cl) v(exp) v(dout) v(doutc)
+tran 20p 60n
+wrdata base.dat v(sen) v(cl) v(exp) v(dout)
+wrdata loaded.dat v(sen) v(cl) v(exp) v(doutc)
+.endc
+.end
