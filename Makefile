@@ -17,7 +17,7 @@ build: $(VVP)
 
 $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/sequencer.sv benches/rtl/cosim_top.sv
+	iverilog -g2012 -s cosim_top -o $@ benches/rtl/cosim_top.sv rtl/sequencer.sv
 
 column:
 	$(PYTHON) scripts/column.py

@@ -38,7 +38,7 @@ cdout dout 0 5f
 * opposing current at BL: the 6 sigma offset allowance and the leakage of
 * fifteen cells at ff_hot, against every read of 1
 iopp xdut.bl 0 dc {ioffset + ileak}
-.param ioffset = 12u
+.param ioffset = 10u
 .param ileak   = 0.1u
 
 * awake rail, DOUT low

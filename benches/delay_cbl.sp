@@ -49,7 +49,7 @@ xblb xcbl.blb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * fifteen cells at ff_hot, against every read of 1
 iopp  xdut.bl 0 dc {ioffset + ileak}
 iopp2 xcbl.bl 0 dc {ioffset + ileak}
-.param ioffset = 12u
+.param ioffset = 10u
 .param ileak   = 0.1u
 
 * awake rail, DOUT low

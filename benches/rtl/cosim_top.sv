@@ -110,8 +110,6 @@ module cosim_top (
                 addr   = {3'd0, odd};
                 data   = odd;
             end
-            default: begin
-            end
         endcase
     end
 
@@ -121,8 +119,8 @@ module cosim_top (
     assign din       = data;
     assign sleep_req = (mode == WAKE_MODE || mode == ALTERNATING_MODE) && step == length;
 
-    // Busy is low exactly when the sequencer is idle, so start with busy
-    // low on an edge is the edge that accepts the access.
+    // Busy is low only while the sequencer is idle, so the edge that sees
+    // start with busy low is the edge that accepts the access.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step     <= 7'd0;
