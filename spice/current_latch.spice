@@ -5,21 +5,23 @@
 .subckt current_latch DL DLB SEN OUT OUTB VVDD VDD VSS
 
 * SEN buffer on VDD
-* Plain PMOS at L = 0.15 leak about 50 nA/um at ff_hot, so every PMOS
-* that is off in sleep is drawn at L = 0.5.
-xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2p SENI SENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Plain PMOS at L = 0.15 leak about 50 nA/um at ff_hot and 5 pA/um at
+* L = 0.25, so every PMOS that can be off in sleep is drawn at L = 0.25.
+xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2p SENI SENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2n SENI SENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror copies of N1 and N2
-* Same size as the sinks; the latch current never passes the conveyor.
-xma  XA DL  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb  XB DLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Twice the sinks: the latch sees twice the input current, which halves
+* its own pair's share of the offset and its discharge time. The latch
+* current never passes the conveyor.
+xma  XA DL  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmb  XB DLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * separation
-xsa  YA SENI XA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb  YB SENI XB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa  YA SENI XA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsb  YB SENI XB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled pair
 * 5.6 um2 for the NMOS: at 1.4 um2 the pair alone gave 4 uA of sigma.
@@ -35,9 +37,9 @@ xrb  AB SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 xeq  A  SENI AB   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs rest at VSS; only the falling side drives its output up
-* Weak PMOS puts the trip point low, so the losing node's dip stays unseen.
-xoap OUT  A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The losing node dips to about 1.2 V at ss_cold, above the trip point.
+xoap OUT  A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoan OUT  A  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xobp OUTB AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xobp OUTB AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xobn OUTB AB VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends current_latch

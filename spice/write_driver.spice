@@ -5,7 +5,7 @@
 .subckt write_driver DIN WE WBL WBLB VDD VSS
 
 * data inverter
-xip  DINB DIN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip  DINB DIN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin  DINB DIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DIN low pulls WBL, DIN high pulls WBLB
