@@ -1,0 +1,202 @@
+.. ==============================================================
+.. design_review.rst   Review findings of the read path and their status
+.. ==============================================================
+
+=============================
+Read path design review table
+=============================
+
+1 Findings of the plan review
+=============================
+
+The plan was reviewed before design work. Each finding below names its
+failing case, its severity, the fix taken in the circuit or benches, and
+the bench or run that covers it. Figures are from schematic runs of
+``signoff sim`` unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - DR-1
+     - Conveyor stack did not fit in 1.62 V at ss_cold, and P1's body
+       effect was left out.
+     - blocker
+     - P1 and P2 have their wells on their own sources; N1 and N2 run
+       near weak inversion; the loads are current sources.
+     - conveyor bench prints the margin to saturation of P1, P2, N1, N2
+       and both loads (project rows ``p1_saturation``, ``p2_saturation``,
+       ``n1_saturation``, ``load_saturation``); the read and delay benches
+       run at ss_cold and sf_cold.
+   * - DR-2
+     - Static loads let the conveyor bias follow the supply, so the read
+       side cut off at ss_cold or the energy row failed at tt.
+     - blocker
+     - CL-switched PMOS current sources mirrored from a replica of the
+       cell's read stack; cell access devices at L = 2.4 um for about
+       20 uA at tt.
+     - cell bench at every corner prints ``read_ua`` and ``load_ratio``;
+       project row ``load_to_cell`` holds the ratio at 1.2 or more; energy
+       row.
+   * - DR-3
+     - Latch regeneration current flowed through N1 and N2 and moved the
+       bit lines by 100 to 150 mV.
+     - major
+     - The latch takes its input from NMOS mirror copies (two times N1)
+       whose drains never connect to DL or DLB.
+     - ``read.bl_diff_mv`` at every corner, from SEN rising.
+   * - DR-4
+     - Output latch written while OUT equalled OUTB, so unchanged data
+       glitched DOUT.
+     - major
+     - OUT and OUTB rest at VSS and only the winning side rises; the
+       output latch is written only through stacks enabled by SEN.
+     - read bench judges every read on DOUT never moving more than 10% of
+       VDD the wrong way and on DOUT after SEN falls, with reads of
+       unchanged data of both polarities; delay bench takes the last
+       crossing.
+   * - DR-5
+     - Pass resistance split the cell current and hid the real BL
+       difference.
+     - major
+     - Loads are current sources behind wide switches; BL and BLB are
+       probed at the column; offsets are injected at BL.
+     - read bench probes ``xdut.bl`` and ``xdut.blb``; offset and delay
+       benches inject at ``xdut.bl``.
+   * - DR-6
+     - A signed bit-line difference hid reads of the other polarity.
+     - minor
+     - ``bl_diff_mv`` is the largest absolute difference over every read.
+     - pytest case with +38 mV and -58 mV in both orders.
+   * - DR-7
+     - Offset budget did not close and left out pairs.
+     - major
+     - Every pair is in the offset bench, which simulates the whole path
+       with mismatch; the offset is printed signed.
+     - offset bench, 30 samples at each corner; goal ``sense_margin``;
+       project row ``offset_within_applied``.
+   * - DR-8
+     - The bench's sky130_fd_sc_hd drivers leaked into the sleep figure.
+     - major
+     - Drivers sit on VDRV; the sleep figure is I(VDD) + I(VDDA) less the
+       current that enters the column, which leaves it through VSSA.
+     - sleep bench at ff_hot.
+   * - DR-9
+     - A wake from a still-charged VVDD passed with any header.
+     - blocker
+     - The wake and sleep benches start with VVDD, the latch nodes and
+       OUT/OUTB at 0 V, and hold SLEEP high from the first time step.
+     - wake bench at every corner; project row ``rail_collapsed_at_wake``
+       holds VVDD within 100 mV of VSS at the SLEEP edge.
+   * - DR-10
+     - The kit's sf and fs sections simulate the opposite skew to their
+       names.
+     - minor
+     - sf_cold is taken as the slow-PMOS corner and fs_cold as the
+       slow-NMOS corner; corner names are the kit's.
+     - every row that holds at every corner runs at both.
+   * - DR-11
+     - 150 offset runs with alterparam searches would take 44 minutes.
+     - major
+     - The offset bench bisects with ``alter`` of one current source in
+       one ngspice run, ten steps, from -30 to +30 uA.
+     - ``.ci/run`` prints its run time.
+   * - DR-12
+     - A wait counter one short only changes the searched wait, which no
+       row holds.
+     - minor
+     - Not built yet: the sequencer fault belongs to the logic bench.
+     - listed in signoff/pending (``fault_logic``, ``logic``).
+
+2 Cases of the second review
+============================
+
+The four cases below were found by reading the plan. Each was checked
+against the circuit with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - case
+     - failing case
+     - status and fix
+     - covered by
+   * - 1
+     - With the bias following the cell, the largest offset sigma occurs
+       at ff_hot, where the load current is largest.
+     - Still open. The cell current spread was cut (17.6 to 23 uA over
+       the corners), but the replica does not track the cell at ff_hot,
+       where the loads run at about 2.7 times the cell. Sigma is measured
+       at every corner; the ff_hot value is held to 2.5 uA by a project
+       row, which stands in signoff/pending while it fails.
+     - offset bench at ff_hot; project row ``offset_budget_ff_hot``.
+   * - 2
+     - The replica bias line and the data lines cannot settle in the one
+       cycle between CL and SEN.
+     - Fixed. The replica runs whenever the path is awake, and VB is
+       pulled to VSS in sleep, so the diode charges it from below at full
+       VSG on waking. DL and DLB are held at a replica diode level while
+       CL is low and awake, and at VDD in sleep.
+     - wake bench (VB from VSS, DL and DLB from VDD); delay bench at
+       ss_cold with the sequencer's 2.5 ns from CL to SEN.
+   * - 3
+     - The sleep row did not count the read path's own current from
+       VDDA, such as a replica left on.
+     - Fixed. The sleep figure is I(VDD) + I(VDDA) - I(VSSA), where the
+       column alone returns to VSSA, so only the array is excluded. The
+       replica is cut by a bias header in sleep.
+     - sleep bench at ff_hot.
+   * - 4
+     - Delay and offset benches could sense from a settled state that the
+       sequencer never gives.
+     - Fixed. The delay bench runs the sequencer itself and times a read
+       of 1 that follows a read of 0; the offset bench drives WL, CL and
+       SEN at the sequencer's spacing and starts its test read from a
+       read of the opposite value.
+     - delay and offset benches.
+
+3 Changes to the architecture
+=============================
+
+The changes below were made while the blocks were designed. They add
+ports or devices to the plan and are reviewed here in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - change
+     - reason
+     - covered by
+   * - column_select gains SLEEP and VB ports; bias header and VB
+       pull-down
+     - The replica must run while awake (case 2) and be cut in sleep
+       (case 3); the conveyor's preset needs the bias.
+     - wake and sleep benches
+   * - conveyor gains SLEEP and VB ports; data-line preset and sleep
+       pull-ups
+     - Charging DL and DLB (about 0.4 pF each) from VSS takes several
+       cycles; the low-Vt PMOS leak about 1 uA/um at ff_hot, so the sleep
+       path from the bit lines must end in the plain-Vt feet.
+     - wake, sleep and delay benches
+   * - readpath gains VSSA, the column's own ground
+     - The array's current must be told apart from the read path's.
+     - sleep bench
+   * - read pass devices are pfet_01v8_lvt
+     - The bit lines sit near 1.1 V at ss_cold, where a plain PMOS with
+       its gate at VSS is barely on.
+     - read bench at ss_cold and sf_cold; ``read.bl_diff_mv``
+   * - output latch writes both of its nodes
+     - A write of 0 that waited for a keeper PMOS took 1 ns longer than a
+       write of 1.
+     - delay bench, read bench
+   * - mirror copies are twice N1
+     - Halves the latch pair's share of the offset and the latch's
+       discharge time.
+     - offset and delay benches
