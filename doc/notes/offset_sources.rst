@@ -27,9 +27,16 @@ gm/ID rises as the area grows.
 Fix
 ---
 
-The latch pair was widened to 5.6 um2 (NMOS) and 2.8 um2 (PMOS), the
-mirror copies to twice N1, and N1 to 28 um2. The case stays open: the
-remaining sigma is held by project rows and listed in signoff/pending.
-The next step is to lower gm/ID in N1 and the mirror copies, for example
+The latch pair was widened to 5.6 um2 (NMOS) and 2.8 um2 (PMOS) and the
+mirror copies to twice N1, which brought sigma to 2.8 uA at ss_cold and
+3.5 uA at ff_hot. Doubling N1, the mirror copies, the separation devices
+and the loads on top of that made sigma worse (3.7 and 4.2 uA), against
+a prediction from the sensitivities of 2.5 uA at ss_cold: with the extra
+gate capacitance the data lines are still moving when SEN rises, 2.5 ns
+after CL, so the decision no longer depends on the static currents
+alone. That step was taken back. The case stays open: sigma is held by
+project rows and listed in signoff/pending. The next step is to lower
+gm/ID in N1 and the mirror copies without adding capacitance, for example
 by source degeneration with kit resistors, which costs headroom at
-ss_cold.
+ss_cold, and to make the replica track the cell at ff_hot, where the loads
+run at 2.7 times the cell and every pair's share grows with them.
