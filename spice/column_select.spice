@@ -22,13 +22,13 @@ xra   VB   SLEEPB RQ  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.0  ad=0.1218 as=0.1
 xrp   RQ   VDDA   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * VB to VSS in sleep
-* The diodes then charge VB from below on waking, with their full VSG,
+* The diode then charges VB from below on waking, with its full VSG,
 * and settle it in about one cycle; from VDDA the replica current alone
 * would take three. The loads stay off behind their switches.
 xvbo  VB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit-line loads: separate units so that each draws its own mismatch
-* L = 0.5 and 4 um keep the diode's VSG near 1.05 V at 15 uA; the plain
+* L = 0.5 and 4 um keep the diode's VSG near 1.05 V at 12 uA; the plain
 * PMOS threshold is close to 1 V.
 xla1  LA  VB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xla2  LA  VB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

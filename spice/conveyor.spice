@@ -11,7 +11,9 @@ xp1  DL  DLB RBL  RBL  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56
 xp2  DLB DL  RBLB RBLB sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * diode sinks
-* 14 um2 each for 2 mV of mismatch, near weak inversion for headroom
+* 14 um2 each for 2.4 mV of mismatch, near weak inversion for headroom;
+* doubling them adds gate charge that the data lines cannot settle
+* between CL and SEN
 xn1  DL  DL  FA VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xn2  DLB DLB FB VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -22,8 +24,8 @@ xfb  FB  CL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 * data-line preset
 * While awake and CL is low, DL and DLB sit at the diode voltage of the
 * mean read current: the sinks' gate charge cannot be built from VSS
-* within one cycle. An eighth of N1 at an eighth of the load current
-* keeps the density.
+* within one cycle. An eighth of N1 at about a twelfth of the load
+* current puts the preset near the data lines' level during a read.
 xnrp NR   CL    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr2 PE   SLEEP NR  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnrn PE   CL    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
