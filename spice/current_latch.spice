@@ -24,7 +24,7 @@ xsa  YA SENI XA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16
 xsb  YB SENI XB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled pair
-* 5.6 um2 for the NMOS: at 1.4 um2 the pair alone gave 4 uA of sigma.
+* 5.6 um2 for the NMOS: at 1.4 um2 the offset sigma at ss_cold was 4.3 uA.
 * Wells of every PMOS tie to VDD, never to VVDD.
 xna  A  AB YA VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnb  AB A  YB VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
