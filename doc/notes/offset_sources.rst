@@ -16,7 +16,10 @@ Cause
 -----
 
 The latch pair was drawn at 1.4 um2. Widening it four times, with
-nothing else changed, took sigma at ss_cold to 1.2 uA. The later changes
+nothing else changed, took sigma at ss_cold to 1.2 uA, with the mean
+moved to +3.5 uA. That latch took over 2 ns to resolve at ss_cold and the
+offset search judges DOUT 2.4 ns after SEN, so part of that drop may come
+from reads that had not resolved in time. The later changes
 for speed (mirror copies at twice N1, wider separation devices and
 output inverters, the new output latch) brought it back to 2.5 uA at
 ss_cold and 3.35 uA at ff_hot in the reference run; which of them costs
