@@ -13,7 +13,7 @@ VVP     := build/cosim/cosim_top.vvp
 # Build
 # --------------------------------------------------------------
 
-build: $(VVP)
+build: $(VVP) column
 
 $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 	mkdir -p $(dir $@)
@@ -21,6 +21,7 @@ $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 
 column:
 	$(PYTHON) scripts/column.py
+	git diff --exit-code -- spice/column.spice
 
 gmid:
 	$(PYTHON) scripts/gmid.py --work build/gmid
