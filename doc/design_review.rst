@@ -49,7 +49,9 @@ the bench or run that covers it. Figures are from schematic runs of
      - major
      - The latch takes its input from NMOS mirror copies (two times N1)
        whose drains never connect to DL or DLB.
-     - ``read.bl_diff_mv`` at every corner, from SEN rising.
+     - ``read.bl_diff_mv`` at every corner, from SEN rising: 28 to 36 mV
+       while sensing; the row stays open for two transients at the ends of
+       the window, which are not latch current.
    * - DR-4
      - Output latch written while OUT equalled OUTB, so unchanged data
        glitched DOUT.
@@ -78,8 +80,9 @@ the bench or run that covers it. Figures are from schematic runs of
      - major
      - Every pair is in the offset bench, which simulates the whole path
        with mismatch; the offset is printed signed.
-     - offset bench, 30 samples at each corner; goal ``sense_margin``;
-       project row ``offset_within_applied``.
+     - offset bench, 30 samples at each corner; goal ``sense_margin``
+       (0.88 in the reference run, open); project row
+       ``offset_within_applied`` (open).
    * - DR-8
      - The bench's sky130_fd_sc_hd drivers leaked into the sleep figure.
      - major
