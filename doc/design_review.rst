@@ -168,7 +168,8 @@ against the circuit with the shortest run that shows it.
 =============================
 
 The changes below were made while the blocks were designed. They add
-ports or devices to the plan and are reviewed here in the same way.
+ports or devices to the plan; each is listed with its reason and the run
+that covers it.
 
 .. list-table::
    :header-rows: 1

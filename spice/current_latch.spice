@@ -5,7 +5,7 @@
 .subckt current_latch DL DLB SEN OUT OUTB VVDD VDD VSS
 
 * SEN buffer on VDD
-* Plain PMOS at L = 0.15 leak about 50 nA/um at ff_hot and 5 pA/um at
+* Plain PMOS at L = 0.15 leak about 48 nA/um at ff_hot and 1.3 pA/um at
 * L = 0.25, so every PMOS that can be off in sleep is drawn at L = 0.25.
 xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

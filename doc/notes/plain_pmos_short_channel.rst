@@ -17,7 +17,7 @@ Cause
 -----
 
 pfet_01v8 at L = 0.15 um leaks about 48 nA/um at ff_hot with VSG = 0,
-four decades more than at L = 0.25 um (5 pA/um). Every inverter whose
+four decades more than at L = 0.25 um (1.3 pA/um). Every inverter whose
 input is high in sleep leaked through its PMOS.
 
 Fix

@@ -10,7 +10,9 @@ The core devices of the read path are characterised at the lengths that the desi
 | nfet_01v8 | 0.15 | nfet_01v8_L0p15.csv | nfet_01v8_L0p15.png |
 | nfet_01v8 | 0.5 | nfet_01v8_L0p50.csv | nfet_01v8_L0p50.png |
 | nfet_01v8 | 2.4 | nfet_01v8_L2p40.csv | nfet_01v8_L2p40.png |
+| nfet_01v8 | 4 | nfet_01v8_L4p00.csv | nfet_01v8_L4p00.png |
 | pfet_01v8 | 0.15 | pfet_01v8_L0p15.csv | pfet_01v8_L0p15.png |
+| pfet_01v8 | 0.25 | pfet_01v8_L0p25.csv | pfet_01v8_L0p25.png |
 | pfet_01v8 | 0.5 | pfet_01v8_L0p50.csv | pfet_01v8_L0p50.png |
 | nfet_01v8_lvt | 0.35 | nfet_01v8_lvt_L0p35.csv | nfet_01v8_lvt_L0p35.png |
 | pfet_01v8_lvt | 0.35 | pfet_01v8_lvt_L0p35.csv | pfet_01v8_lvt_L0p35.png |
@@ -54,9 +56,15 @@ The table below gives Vt, the bias point at gm/ID = 20 and the gain at gm/ID = 1
 | nfet_01v8 | 2.4 | tt | 0.521 | 0.179 | 0.589 | 223 |
 | nfet_01v8 | 2.4 | ss_cold | 0.599 | 0.385 | 0.691 | 210 |
 | nfet_01v8 | 2.4 | ff_hot | 0.453 | 0.0175 | 0.408 | 226 |
+| nfet_01v8 | 4 | tt | 0.514 | 0.109 | 0.582 | 297 |
+| nfet_01v8 | 4 | ss_cold | 0.59 | 0.238 | 0.683 | 281 |
+| nfet_01v8 | 4 | ff_hot | 0.446 | 0.0091 | 0.395 | 299 |
 | pfet_01v8 | 0.15 | tt | 0.649 | 0.000151 | 0.0949 | 7.96 |
 | pfet_01v8 | 0.15 | ss_cold | 0.898 | 8.26e-05 | 0.412 | 10.7 |
 | pfet_01v8 | 0.15 | ff_hot | 0.384 | n/a | n/a | n/a |
+| pfet_01v8 | 0.25 | tt | 0.847 | 0.00198 | 0.525 | 44.3 |
+| pfet_01v8 | 0.25 | ss_cold | 1.02 | 0.241 | 0.991 | 52.9 |
+| pfet_01v8 | 0.25 | ff_hot | 0.689 | 0.00204 | 0.345 | 33.4 |
 | pfet_01v8 | 0.5 | tt | 0.935 | 0.00256 | 0.687 | 139 |
 | pfet_01v8 | 0.5 | ss_cold | 1.08 | 0.277 | 1.1 | 145 |
 | pfet_01v8 | 0.5 | ff_hot | 0.801 | 0.00249 | 0.534 | 129 |
@@ -74,7 +82,9 @@ The off-current at ff_hot is given below.
 | nfet_01v8 | 0.15 | 55.5 |
 | nfet_01v8 | 0.5 | 4.67 |
 | nfet_01v8 | 2.4 | 3.18 |
+| nfet_01v8 | 4 | 2.41 |
 | pfet_01v8 | 0.15 | 4.77e+04 |
+| pfet_01v8 | 0.25 | 1.28 |
 | pfet_01v8 | 0.5 | 1.52 |
 | nfet_01v8_lvt | 0.35 | 43.2 |
 | pfet_01v8_lvt | 0.35 | 3.63e+05 |
