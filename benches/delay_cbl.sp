@@ -23,12 +23,15 @@ cdoutc doutc 0 5f
 xbl  xcbl.bl  vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xblb xcbl.blb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* opposing current at BL: the 6 sigma offset allowance and the leakage of
-* fifteen cells at ff_hot, against every read of 1
+* opposing current at BL, against every read of 1
+* ioffset is the worst-case offset, the mean plus six sigma: the rows
+* offset_mean (|mean| at most 1 uA) and offset_sigma (sigma at most
+* 1.5 uA) hold it within 10 uA at every corner. ileak is the leakage of
+* fifteen cells at ff_hot (cell bench, 0.05 nA), rounded up.
 iopp  xdut.bl 0 dc {ioffset + ileak}
 iopp2 xcbl.bl 0 dc {ioffset + ileak}
 .param ioffset = 10u
-.param ileak   = 0.1u
+.param ileak   = 0.1n
 
 * awake rail, DOUT low
 .include $ROOT/benches/preset_cells.inc

@@ -22,7 +22,7 @@ vw0 wait0 0 {bit0 * vdd}
 * SLEEP high from the first step
 * The output bridges start at 0 V before the sequencer's reset reaches
 * them, which would open the header for 0.2 ns and charge VVDD.
-.ic v(xseq.sleep_b)={vdd} v(sleep)={vdd} v(xdut.xhdr.sb)=0 v(xdut.xhdr.gate)={vdd}
+.ic v(xseq.sleep_b)={vdd} v(sleep_drv)={vdd} v(sleep)={vdd} v(xdut.xhdr.sb)=0 v(xdut.xhdr.gate)={vdd}
 .ic v(xdut.out)=0 v(xdut.outb)=0
 .ic v(xdut.xout.d)=0 v(xdut.xout.db)={vdd}
 

@@ -159,6 +159,14 @@ def wake_run(path, vdd):
     return waves, t_wake, sample(waves.time, waves["vvdd"], t_wake), after[0]
 
 
+def rail_rise(waves, t_wake, vdd, share=0.95):
+    """Time from the SLEEP edge until VVDD first reaches `share` of VDD."""
+    reached = first_crossing(waves.time, waves["vvdd"], share * vdd, "rise", after=t_wake)
+    if reached is None:
+        raise WaveError(f"{waves.path}: VVDD never reaches {share * vdd:.3f} V after SLEEP falls")
+    return reached - t_wake
+
+
 def measure_wake(paths, waits, vdd, listing=None):
     """Figures of the wake bench over one file per wait."""
     if len(paths) != len(waits):
@@ -184,7 +192,8 @@ def measure_wake(paths, waits, vdd, listing=None):
                         "so it has no wake time")
     return {"wait_cycles":      wait,
             "sleep_to_dout_ns": (crossing - t_wake) * 1e9,
-            "vvdd_at_wake_mv":  largest(run[2] for run in runs) * 1e3}
+            "vvdd_at_wake_mv":  largest(run[2] for run in runs) * 1e3,
+            "vvdd_rise_ns":     largest(rail_rise(run[0], run[1], vdd) for run in runs) * 1e9}
 
 
 # --------------------------------------------------------------

@@ -305,8 +305,11 @@ def test_inverted_dout_is_wrong(tmp_path):
 # Wake
 # --------------------------------------------------------------
 
-def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0):
-    """SLEEP falls at 5 ns, SEN rises at 9 ns, DOUT moves from 0 to the expected 1 or stays."""
+def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0, vvdd_full=8.0):
+    """SLEEP falls at 5 ns, SEN rises at 9 ns, DOUT moves from 0 to the expected 1 or stays.
+
+    VVDD ramps from vvdd_at_wake at 5 ns to VDD at vvdd_full ns.
+    """
     names = measure.WAKE_COLUMNS
     cross = 5 + wake_to_cross
     signals = {"sleep": step(VDD, 0, 5),
@@ -314,7 +317,7 @@ def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0):
                "cl":    step(0, VDD, 6) + step(VDD, 0, 10),
                "exp":   [(0, VDD)],
                "dout":  [(0, 0)] + ([(cross - 0.2, 0), (cross + 0.2, VDD)] if correct else []),
-               "vvdd":  [(0, 0), (5, vvdd_at_wake), (8, VDD)]}
+               "vvdd":  [(0, 0), (5, vvdd_at_wake), (vvdd_full, VDD)]}
     return write(path, names, signals, 20)
 
 
@@ -342,6 +345,22 @@ def test_wake_takes_time_of_the_smallest_wait(tmp_path, order):
     assert result["wait_cycles"] == 3
     assert result["sleep_to_dout_ns"] == pytest.approx(7.0, abs=1e-3)
     assert result["vvdd_at_wake_mv"] == pytest.approx(1100, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_wake_rail_rise_is_the_slowest_run(tmp_path, order):
+    # 0 V to 1.8 V from 5 ns: 95 % (1.71 V) at 0.95 of the ramp
+    paths = [wake_file(tmp_path / "wait0.txt", correct=True, vvdd_at_wake=0.0, vvdd_full=7.0),
+             wake_file(tmp_path / "wait1.txt", correct=True, vvdd_at_wake=0.0, vvdd_full=9.0)]
+    waits = [0, 1]
+    result = measure.measure_wake([paths[i] for i in order], [waits[i] for i in order], VDD)
+    assert result["vvdd_rise_ns"] == pytest.approx(0.95 * 4.0, abs=2e-3)
+
+
+def test_wake_rail_that_never_rises_fails(tmp_path):
+    path = wake_file(tmp_path / "wait0.txt", correct=True, vvdd_at_wake=0.0, vvdd_full=40.0)
+    with pytest.raises(waves.WaveError, match="never reaches"):
+        measure.measure_wake([path], [0], VDD)
 
 
 def test_wake_with_no_correct_wait_fails(tmp_path):
