@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: build read test pytest signoff gmid column clean
+.PHONY: build read test pytest signoff gmid column crossings clean
 
 # --------------------------------------------------------------
 # Build
@@ -32,6 +32,13 @@ gmid:
 
 read: build
 	signoff sim signoff/readpath.toml read --corner tt --schematic --out build/read
+
+# --------------------------------------------------------------
+# Crossings outside the sign-off corners, recorded in doc/
+# --------------------------------------------------------------
+
+crossings: build
+	$(PYTHON) scripts/crossings.py --out build/crossings --doc doc/crossings.rst
 
 # --------------------------------------------------------------
 # Tests
