@@ -1,0 +1,369 @@
+# ==============================================================
+# core.py   Drawn sense core cells for sky130A
+# ==============================================================
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA   = (68, 44)
+MET2  = (69, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+NPC   = (95, 20)
+LVTN  = (125, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5)}
+
+# --------------------------------------------------------------
+# Rules used by the helpers
+# --------------------------------------------------------------
+
+CUT       = 0.17    # licon and mcon
+END       = 0.31    # diffusion past the last gate
+MID       = 0.30    # diffusion between two gates
+HEAD      = 0.33    # poly head of a gate contact
+HEAD_GAP  = 0.20    # head to diffusion
+LEVEL     = 0.60    # second head level, for narrow gates side by side
+PITCH     = 0.48    # met1 track pitch
+TRACK     = 0.26    # met1 track width
+RAIL      = 0.48    # met1 width of a tap rail
+GROUP_GAP = 0.40    # diffusion to diffusion of one flavour
+FLAVOUR_GAP = 1.00  # lvt to plain, n to p across a band edge
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Sheet:
+    """One leaf cell: shapes, the nets of its routing shapes and its tracks."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.nets = {LI: [], MET1: [], MET2: [], POLY: []}
+        self.tracks = {}
+        self.diffs = {"n": [], "p": [], "ntap": [], "ptap": []}
+        self.lvt = []
+        self.wells = {}
+        self.heads = []
+        self.drops = {}
+        self.rails = set()
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, y0, x1, y1 = map(snap, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        if layer in self.nets and net is not None:
+            self.nets[layer].append((x0, y0, x1, y1, net))
+        return x0, y0, x1, y1
+
+    def cut(self, layer, x, y, size=CUT, net=None):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, net, x, y, layer=MET1):
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    # ----------------------------------------------------------
+    # Tracks, rails and links
+    # ----------------------------------------------------------
+
+    def track(self, net, y, x0, x1):
+        self.rect(MET1, x0, y - TRACK / 2, x1, y + TRACK / 2, net)
+        self.tracks.setdefault(net, []).append((snap(y), snap(x0), snap(x1)))
+
+    def rail(self, net, y, x0, x1, kind, well=None):
+        """Tap strip under a met1 rail: kind "ptap" on the substrate, "ntap" in a well."""
+        tap = self.rect(TAP, x0, y - 0.205, x1, y + 0.205)
+        self.diffs[kind].append(tap)
+        if kind == "ntap":
+            self.wells.setdefault(well or net, []).append(tap)
+        self.rect(LI, x0, y - 0.165, x1, y + 0.165, net)
+        count = int((x1 - x0 - 0.24 - CUT) / 0.51) + 1
+        start = (x0 + x1) / 2 - (count - 1) * 0.51 / 2
+        for index in range(count):
+            self.cut(LICON, start + index * 0.51, y)
+            self.cut(MCON, start + index * 0.51, y)
+        self.rect(MET1, x0, y - RAIL / 2, x1, y + RAIL / 2, net)
+        self.rails.add((net, snap(y)))
+        self.tracks.setdefault(net, []).append((snap(y), snap(x0), snap(x1)))
+
+    def link(self, net, x, low=None, high=None):
+        """Met2 column at x joining every track of net that passes x, within low..high."""
+        ys = [y for y, x0, x1 in self.tracks[net] if x0 + 0.2 <= x <= x1 - 0.2
+              and (low is None or y >= low) and (high is None or y <= high)]
+        if len(ys) < 2:
+            raise ValueError(f"{self.cell.name}: link of {net} at x = {x} meets {len(ys)} track")
+        for y in ys:
+            self.cut(VIA, x, y, 0.15)
+        self.rect(MET2, x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16, net)
+
+    def drop(self, net, x, y):
+        """Contact from a gate's li to its track, merged with a near one of the same net.
+
+        Heads of the two rows meet on a shared track; drops closer than a contact pitch would
+        leave a notch in li and two overlapping mcons, so they are bridged and share one mcon.
+        """
+        key = (net, snap(y))
+        for other in self.drops.get(key, []):
+            if abs(other - x) < 0.5:
+                self.rect(LI, min(x, other) - 0.085, y - 0.085, max(x, other) + 0.085, y + 0.085, net)
+                return
+        self.drops.setdefault(key, []).append(x)
+        self.cut(MCON, x, y)
+
+    # ----------------------------------------------------------
+    # Finger row
+    # ----------------------------------------------------------
+
+    def fingers(self, x, yd, w, gates, nets, kind, up, sd, gate, lvt=False, well="VDD"):
+        """One diffusion with gates [(net, l)] between S/D nets (None: no contact).
+
+        up: S/D contacts run up to their tracks in sd and gates down to theirs in gate;
+        otherwise the row is mirrored. Returns the right edge of the diffusion.
+        """
+        sign = 1 if up else -1
+        base = yd if up else yd + w
+
+        def ry(dy):
+            return base - sign * dy
+
+        spans, cursor = [], x + END
+        for _, length in gates:
+            spans.append((cursor, cursor + length))
+            cursor += length + MID
+        right = cursor - MID + END
+        diff = self.rect(DIFF, x, yd, right, yd + w)
+        self.diffs[kind].append(diff)
+        if lvt:
+            self.lvt.append(diff)
+        if kind == "p":
+            self.wells.setdefault(well, []).append(diff)
+
+        # source and drain contacts
+        centres = [x + 0.145] + [(spans[i][1] + spans[i + 1][0]) / 2 for i in range(len(spans) - 1)] + [right - 0.145]
+        count = int((w - 0.12 - CUT) / 0.34 + 1e-6) + 1
+        lows = [yd + w / 2 + (i - (count - 1) / 2) * 0.34 for i in range(count)]
+        for cx, net in zip(centres, nets):
+            if net is None:
+                continue
+            for cy in lows:
+                self.cut(LICON, cx, cy)
+            ty = sd[net]
+            bottom, top = lows[0] - CUT / 2 - 0.08, lows[-1] + CUT / 2 + 0.08
+            if up:
+                self.rect(LI, cx - 0.085, bottom, cx + 0.085, max(top, ty + 0.085), net)
+            else:
+                self.rect(LI, cx - 0.085, min(bottom, ty - 0.085), cx + 0.085, top, net)
+            if (net, snap(ty)) not in self.rails:
+                self.cut(MCON, cx, ty)
+
+        # gate groups, each with one poly head
+        groups = []
+        for (net, _), span in zip(gates, spans):
+            if groups and groups[-1][0] == net:
+                groups[-1][1].append(span)
+            else:
+                groups.append((net, [span]))
+        narrow = any(g[-1][1] - g[0][0] < HEAD for _, g in groups)
+        heads = []
+        for index, (net, group) in enumerate(groups):
+            level = index % 2 if narrow else 0
+            far = HEAD_GAP + HEAD + level * LEVEL
+            centre = (group[0][0] + group[-1][1]) / 2
+            left = min(group[0][0], centre - HEAD / 2)
+            right_edge = max(group[-1][1], centre + HEAD / 2)
+            self.rect(POLY, left, ry(far - HEAD), right_edge, ry(far), net)
+            for g0, g1 in group:
+                self.rect(POLY, g0, ry(far - HEAD), g1, ry(-(w + 0.13)), net)
+            cy = ry(far - HEAD / 2)
+            self.cut(LICON, centre, cy)
+            heads.append((centre, cy))
+            self.heads.append((snap(centre), net, kind))
+            ty = gate[net]
+            self.rect(LI, centre - 0.085, cy, centre + 0.085, ty - sign * 0.085, net)
+            self.rect(LI, centre - 0.085, cy - HEAD / 2, centre + 0.085, cy + HEAD / 2, net)
+            self.drop(net, centre, ty)
+        xs = [hx for hx, _ in heads]
+        ys = [hy for _, hy in heads]
+        self.rect(NPC, min(xs) - 0.185, min(ys) - 0.185, max(xs) + 0.185, max(ys) + 0.185)
+        return right
+
+    # ----------------------------------------------------------
+    # Implants, wells and checks
+    # ----------------------------------------------------------
+
+    def grown(self, rects, margin, close=0.5):
+        shapes = [gdstk.rectangle((a, b), (c, d)) for a, b, c, d in rects]
+        if not shapes:
+            return []
+        opened = gdstk.offset(shapes, margin + close, join="miter")
+        return gdstk.offset(opened, -close, join="miter")
+
+    def finish(self, wells):
+        for polygon in self.grown(self.diffs["n"] + self.diffs["ntap"], 0.125, 0.3):
+            self.cell.add(gdstk.Polygon(polygon.points, *NSDM))
+        for polygon in self.grown(self.diffs["p"] + self.diffs["ptap"], 0.125, 0.3):
+            self.cell.add(gdstk.Polygon(polygon.points, *PSDM))
+        for polygon in self.grown(self.lvt, 0.18, 0.3):
+            self.cell.add(gdstk.Polygon(polygon.points, *LVTN))
+        for name, rects in self.wells.items():
+            if name not in wells:
+                raise ValueError(f"{self.cell.name}: well {name} has no tie")
+            x0 = min(r[0] for r in rects) - 0.2
+            y0 = min(r[1] for r in rects) - 0.2
+            x1 = max(r[2] for r in rects) + 0.2
+            y1 = max(r[3] for r in rects) + 0.2
+            self.rect(NWELL, x0, y0, x1, y1)
+        self.check()
+
+    def check(self):
+        """Different nets too close on li, met1, met2 or poly: a slip in the tables."""
+        spacing = {LI: 0.17, MET1: 0.14, MET2: 0.14, POLY: 0.21}
+        problems = []
+        for layer, shapes in self.nets.items():
+            shapes = sorted(shapes)
+            for i, (a0, b0, a1, b1, net) in enumerate(shapes):
+                for c0, d0, c1, d1, other in shapes[i + 1:]:
+                    if c0 >= a1 + spacing[layer]:
+                        break
+                    gap_x = max(c0 - a1, a0 - c1)
+                    gap_y = max(d0 - b1, b0 - d1)
+                    if other == net:
+                        continue
+                    if max(gap_x, gap_y) < spacing[layer] - 1e-6:
+                        problems.append(f"{layer}: {net} {(a0, b0, a1, b1)} against {other} {(c0, d0, c1, d1)}")
+        if problems:
+            raise ValueError(f"{self.cell.name}:\n  " + "\n  ".join(problems[:20]))
+
+
+def bands(sheet, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD"):
+    """Tracks of a cell with an NMOS row under a PMOS row: {side: {net: y}} and the two diffusion edges.
+
+    S/D tracks start over their own diffusion, so short lists cost no height.
+    """
+    rail_n = bottom + 0.3
+    n_top = max(rail_n + 0.5 + n_height, rail_n + 0.55 + 0.3 + (len(nets_n) - 1) * PITCH if nets_n else 0)
+    low = {net: n_top - 0.3 - index * PITCH for index, net in enumerate(nets_n)}
+    mid, y = {}, n_top + n_reach + 0.35
+    for net in nets_mid:
+        mid[net] = y
+        y += PITCH
+    yd_p = y - PITCH + 0.35 + p_reach
+    high = {net: yd_p + 0.3 + index * PITCH for index, net in enumerate(nets_p)}
+    rail_p = max([ty + 0.55 for ty in high.values()] + [yd_p + p_height + 0.5])
+    for side in (low, mid, high):
+        for net, ty in side.items():
+            sheet.track(net, ty, x0, x1)
+    sheet.rail("VSS", rail_n, x0, x1, "ptap")
+    sheet.rail(well, rail_p, x0, x1, "ntap")
+    low["VSS"], high[well] = rail_n, rail_p
+    return {"low": low, "mid": mid, "high": high}, n_top - n_height, yd_p, rail_p + 0.3
+
+
+def reach(narrow):
+    return HEAD_GAP + HEAD + (LEVEL if narrow else 0)
+
+
+# --------------------------------------------------------------
+# Header
+# --------------------------------------------------------------
+
+def header():
+    # device table: (x, w, gates, S/D nets)
+    p_rows = [(0.0, 1.0, [("SLEEP", 0.25)], ["SB", "VDD"]),
+              (1.3, 2.0, [("SB", 0.25)], ["GATE", "VDD"]),
+              (2.6, 5.0, [("GATE", 0.5)] * 6, ["VVDD", "VDD"] * 3 + ["VVDD"])]
+    n_rows = [(0.0, 0.5, [("SLEEP", 0.15)], ["SB", "VSS"]),
+              (1.3, 1.0, [("SB", 0.15)], ["GATE", "VSS"]),
+              (2.6, 4.0, [("VVDD", 4.0)], ["VSS", "VSS"])]
+    width = 9.6
+
+    sheet = Sheet("header")
+    tracks, yd_n, yd_p, height = bands(
+        sheet, 0, width, 0,
+        nets_n=["SB", "GATE"], nets_mid=["VVDD", "SLEEP", "SB", "GATE"], nets_p=["VVDD", "GATE", "SB"],
+        n_height=4.0, p_height=5.0, n_reach=reach(False), p_reach=reach(False))
+    for x, w, gates, nets in n_rows:
+        sheet.fingers(x + 0.3, yd_n + 4.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
+    for x, w, gates, nets in p_rows:
+        sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
+
+    for net, x in (("SB", 8.3), ("GATE", 8.9), ("VVDD", 7.7)):
+        sheet.link(net, x)
+    for net in ("SLEEP", "VVDD"):
+        sheet.label(net, 0.4, tracks["mid"][net])
+    sheet.label("VDD", 0.4, tracks["high"]["VDD"])
+    sheet.label("VSS", 0.4, tracks["low"]["VSS"])
+    sheet.finish(wells={"VDD"})
+    return sheet
+
+
+# --------------------------------------------------------------
+# Output latch
+# --------------------------------------------------------------
+
+def output_latch():
+    p_rows = [(0.0, 1.0, [("SEN", 0.25), ("OUT", 0.25)], ["SENB", "VDD", "OUTN"]),
+              (1.8, 1.0, [("OUTB", 0.25), ("D", 0.25)], ["OBN", "VDD", "DX"]),
+              (3.6, 3.0, [("OUTN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OUTN", 0.15)], ["D", "U1", "VDD", "U1", "D"]),
+              (6.3, 3.0, [("OBN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OBN", 0.15)], ["DB", "U0", "VDD", "U0", "DB"]),
+              (9.0, 0.42, [("D", 0.25), ("DB", 0.25)], ["DB", "VDD", "D"]),
+              (10.8, 3.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"])]
+    n_rows = [(0.0, 0.5, [("SEN", 0.15)], ["SENB", "VSS"]),
+              (1.1, 1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"]),
+              (3.6, 3.0, [("OUT", 0.15), ("SEN", 0.15), ("SEN", 0.15), ("OUTB", 0.15)], ["DB", None, "VSS", None, "D"]),
+              (6.3, 0.42, [("D", 0.5), ("DB", 0.5)], ["DB", "VSS", "D"]),
+              (8.5, 0.42, [("D", 0.15)], ["DX", "VSS"]),
+              (10.8, 2.0, [("DX", 0.15)], ["DOUT", "VSS"])]
+    width = 13.0
+
+    sheet = Sheet("output_latch")
+    tracks, yd_n, yd_p, height = bands(
+        sheet, 0, width, 0,
+        nets_n=["SENB", "OUTN", "OBN", "DB", "D", "DX", "DOUT"],
+        nets_mid=["DX", "DB", "D", "OUTB", "OUT", "SEN", "SENB", "OBN", "OUTN"],
+        nets_p=["SENB", "OUTN", "OBN", "DX", "D", "DB", "DOUT", "U1", "U0"],
+        n_height=3.0, p_height=3.0, n_reach=reach(True), p_reach=reach(True))
+    for x, w, gates, nets in n_rows:
+        sheet.fingers(x + 0.3, yd_n + 3.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
+    for x, w, gates, nets in p_rows:
+        sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
+
+    for index, net in enumerate(["SENB", "OUTN", "OBN", "D", "DB", "DX", "DOUT"]):
+        sheet.link(net, 0.6 + index * 1.7)
+    for net in ("OUT", "OUTB", "SEN"):
+        sheet.label(net, 0.4, tracks["mid"][net])
+    sheet.label("DOUT", 0.4, tracks["high"]["DOUT"])
+    sheet.label("VDD", 0.4, tracks["high"]["VDD"])
+    sheet.label("VSS", 0.4, tracks["low"]["VSS"])
+    sheet.finish(wells={"VDD"})
+    return sheet
+
+
+CELLS = {"header": header, "output_latch": output_latch}
+
+
+def main(names):
+    out = Path(__file__).resolve().parent.parent / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    for name in names or CELLS:
+        sheet = CELLS[name]()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(sheet.cell)
+        library.write_gds(out / f"{name}.gds")
+        (x0, y0), (x1, y1) = sheet.cell.bounding_box()
+        print(f"{name:14s} {x1 - x0:6.2f} x {y1 - y0:6.2f} um  {(x1 - x0) * (y1 - y0):7.1f} um2")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
