@@ -114,6 +114,8 @@ class Sheet:
         leave a notch in li and two overlapping mcons, so they are bridged and share one mcon.
         """
         key = (net, snap(y))
+        if key in self.rails:
+            return
         for other in self.drops.get(key, []):
             if abs(other - x) < 0.5:
                 self.rect(LI, min(x, other) - 0.085, y - 0.085, max(x, other) + 0.085, y + 0.085, net)
@@ -270,6 +272,35 @@ def bands(sheet, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n
     return {"low": low, "mid": mid, "high": high}, n_top - n_height, yd_p, rail_p + 0.3
 
 
+def row(sheet, x, edge, up, groups, sd, gate, kind):
+    """Groups of fingers left to right, gate sides aligned on edge. Returns the right edge.
+
+    A group is (w, gates, S/D nets, lvt, well); wells of other nets keep the nwell spacing.
+    """
+    previous = None
+    for w, gates, nets, lvt, well in groups:
+        if previous is not None:
+            if kind == "p" and well != previous[1]:
+                x += 1.7
+            elif lvt != previous[0]:
+                x += FLAVOUR_GAP
+            else:
+                x += GROUP_GAP
+        yd = edge if up else edge - w
+        x = sheet.fingers(x, yd, w, gates, nets, kind, up, sd, gate, lvt, well)
+        previous = (lvt, well)
+    return x
+
+
+def column(sheet, nets, y, x0, x1, step=PITCH):
+    """Tracks from y, one a pitch (step < 0 goes down): {net: y}."""
+    placed = {}
+    for index, net in enumerate(nets):
+        placed[net] = y + index * step
+        sheet.track(net, placed[net], x0, x1)
+    return placed
+
+
 def reach(narrow):
     return HEAD_GAP + HEAD + (LEVEL if narrow else 0)
 
@@ -350,7 +381,103 @@ def output_latch():
     return sheet
 
 
-CELLS = {"header": header, "output_latch": output_latch}
+# --------------------------------------------------------------
+# Current latch
+# --------------------------------------------------------------
+
+def common_centroid(pattern, unit, drains, gates, source):
+    """S/D nets and gates of one diffusion in the order of pattern ("ABBA"), with a dummy at each end.
+
+    unit is the number of fingers of a letter; sources are shared, so the dummies are
+    tied to the source and dropped as shorted devices.
+    """
+    nets, fingers = [source, source], [(source, None)]
+    for letter in pattern:
+        for index in range(unit):
+            fingers.append((gates[letter], None))
+            nets.append(drains[letter] if index % 2 == 0 else source)
+    nets.append(source)
+    fingers.append((source, None))
+    return nets, fingers
+
+
+def current_latch():
+    L = 0.35
+    mirror_w, mirror_unit, mirror_pattern = 5.0, 4, "ABBAABBA"   # xma, xmb: 8 fingers of 5 um
+    cross_n_w = 4.0                                             # xna, xnb: 4 fingers of 4 um
+    separation_w = 4.0                                          # xsa, xsb: 2 fingers of 4 um
+    p_w = 2.0                                                   # xpa, xpb, xoap, xobp, xs2p: 2 um fingers
+    width = 22.8
+
+    sheet = Sheet("current_latch")
+
+    # vertical plan
+    rail_n = 0.3
+    y_mirror = 0.8
+    t0 = {}
+    mirror_top = y_mirror + mirror_w
+    # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
+    # substrate rail runs between the two rows' gate tracks.
+    t1 = column(sheet, ["DL", "DLB"], mirror_top + reach(False) + 0.35, 0, width)
+    t1["VSS"] = t1["DLB"] + 0.55
+    sheet.rail("VSS", t1["VSS"], 0, width, "ptap")
+    t1.update(column(sheet, ["SENI", "A", "AB", "SEN", "SENB"], t1["VSS"] + 0.55, 0, width))
+    y_n2 = t1["SENB"] + 0.35 + reach(True)
+    t2_n = column(sheet, ["VSS", "XA", "XB", "YA", "YB", "A", "AB", "OUT", "OUTB", "SENB", "SENI"],
+                  y_n2 + 0.3, 0, width)
+    y_p3 = max(t2_n.values()) + PITCH + 7 * PITCH - (p_w - 0.3)
+    t2_p = column(sheet, ["VVDD", "A", "AB", "OUT", "OUTB", "SENB", "SENI", "VDD"], y_p3 + p_w - 0.3, 0, width, -PITCH)
+    t3 = column(sheet, ["A", "AB", "SENI", "SENB", "SEN"], y_p3 + p_w + reach(True) + 0.35, 0, width)
+    rail_p = t3["SEN"] + 0.55
+    sheet.rail("VSS", rail_n, 0, width, "ptap")
+    sheet.rail("VDD", rail_p, 0, width, "ntap")
+    t0 = column(sheet, ["XA", "XB"], y_mirror + 0.3, 0, width)
+    t0["VSS"] = rail_n
+
+    # mirror copies, common centroid on one diffusion
+    nets, gates = common_centroid(mirror_pattern, mirror_unit, {"A": "XA", "B": "XB"}, {"A": "DL", "B": "DLB"}, "VSS")
+    row(sheet, 0.2, mirror_top, False, [(mirror_w, [(g, L) for g, _ in gates], nets, True, None)],
+        t0, t1, "n")
+
+    # separation, cross-coupled NMOS (ABBA, sources apart), outputs, SEN buffer
+    dummy = (cross_n_w, [("VSS", L)], ["VSS", "VSS"], True, None)
+    unit_a = (cross_n_w, [("AB", L)] * 2, ["YA", "A", "YA"], True, None)
+    unit_bb = (cross_n_w, [("A", L)] * 4, ["YB", "AB", "YB", "AB", "YB"], True, None)
+    groups = [
+        (separation_w, [("SENI", L)] * 2, ["XA", "YA", "XA"], True, None),
+        dummy, unit_a, unit_bb, unit_a, dummy,
+        (separation_w, [("SENI", L)] * 2, ["XB", "YB", "XB"], True, None),
+        (2.0, [("A", L), ("AB", L)], ["OUT", "VSS", "OUTB"], True, None),
+        (1.0, [("SEN", 0.15), ("SENB", 0.15), ("SENB", 0.15)], ["SENB", "VSS", "SENI", "VSS"], False, None),
+    ]
+    row(sheet, 0.2, y_n2, True, groups, t2_n, t1, "n")
+
+    # cross-coupled PMOS (ABBA), outputs, precharge, SEN buffer
+    groups = [
+        (p_w, [("AB", L)] * 2 + [("A", L)] * 4 + [("AB", L)] * 2,
+         ["VVDD", "A", "VVDD", "AB", "VVDD", "AB", "VVDD", "A", "VVDD"], True, "VDD"),
+        (p_w, [("A", L)] * 2, ["OUT", "VVDD", "OUT"], True, "VDD"),
+        (p_w, [("AB", L)] * 2, ["OUTB", "VVDD", "OUTB"], True, "VDD"),
+        (1.0, [("SENI", L)] * 3, ["A", "VVDD", "AB", "A"], True, "VDD"),
+        (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
+        (p_w, [("SENB", 0.25)] * 2, ["SENI", "VDD", "SENI"], False, "VDD"),
+    ]
+    row(sheet, 0.2, y_p3 + p_w, False, groups, t2_p, t3, "p")
+
+    for index, net in enumerate(["VSS", "XA", "XB", "A", "AB", "SENI", "SENB", "SEN", "OUT", "OUTB", "VDD"]):
+        sheet.link(net, 0.7 + index * 2.0)
+    for net in ("DL", "DLB", "SEN"):
+        sheet.label(net, 0.4, t1[net])
+    for net in ("OUT", "OUTB"):
+        sheet.label(net, 0.4, t2_n[net])
+    sheet.label("VVDD", 0.4, t2_p["VVDD"])
+    sheet.label("VDD", 0.4, rail_p)
+    sheet.label("VSS", 0.4, rail_n)
+    sheet.finish(wells={"VDD"})
+    return sheet
+
+
+CELLS = {"header": header, "output_latch": output_latch, "current_latch": current_latch}
 
 
 def main(names):
