@@ -219,7 +219,7 @@ class Sheet:
         for polygon in self.grown(self.lvt, 0.18, 0.3):
             self.cell.add(gdstk.Polygon(polygon.points, *LVTN))
         for name, rects in self.wells.items():
-            if name not in wells:
+            if name.split(":")[0] not in wells:
                 raise ValueError(f"{self.cell.name}: well {name} has no tie")
             x0 = min(r[0] for r in rects) - 0.2
             y0 = min(r[1] for r in rects) - 0.2
@@ -273,11 +273,11 @@ def bands(sheet, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n
 
 
 def row(sheet, x, edge, up, groups, sd, gate, kind):
-    """Groups of fingers left to right, gate sides aligned on edge. Returns the right edge.
+    """Groups of fingers left to right, gate sides aligned on edge: the right edge and each group's span.
 
     A group is (w, gates, S/D nets, lvt, well); wells of other nets keep the nwell spacing.
     """
-    previous = None
+    previous, spans = None, []
     for w, gates, nets, lvt, well in groups:
         if previous is not None:
             if kind == "p" and well != previous[1]:
@@ -287,9 +287,10 @@ def row(sheet, x, edge, up, groups, sd, gate, kind):
             else:
                 x += GROUP_GAP
         yd = edge if up else edge - w
-        x = sheet.fingers(x, yd, w, gates, nets, kind, up, sd, gate, lvt, well)
+        left, x = x, sheet.fingers(x, yd, w, gates, nets, kind, up, sd, gate, lvt, well)
+        spans.append((left, x))
         previous = (lvt, well)
-    return x
+    return x, spans
 
 
 def column(sheet, nets, y, x0, x1, step=PITCH):
@@ -477,7 +478,85 @@ def current_latch():
     return sheet
 
 
-CELLS = {"header": header, "output_latch": output_latch, "current_latch": current_latch}
+# --------------------------------------------------------------
+# Conveyor
+# --------------------------------------------------------------
+
+def conveyor():
+    L = 0.35
+    sink_w, sink_pattern = 5.0, "ABBAABBA"     # xn1, xn2: 8 fingers of 5 um each
+    pair_w, pair_fingers = 8.0, 4              # xp1, xp2: 8 fingers of 8 um each, wells apart
+    foot_w = 5.0                               # xfa, xfb: 2 fingers of 5 um
+    width = 27.8
+
+    sheet = Sheet("conveyor")
+
+    # vertical plan
+    rail_n = 0.3
+    y_n = 0.8
+    low = column(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
+    low["VSS"] = rail_n
+    n_top = y_n + sink_w
+    mid_n = column(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach(True) + 0.35, 0, width)
+    mid_p = column(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
+    y_p = mid_p["SLB"] + 0.35 + reach(True)
+    high = column(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
+    rail_p = y_p + pair_w + 0.5
+    for net in ("RBL", "RBLB", "VDD"):
+        high[net] = rail_p
+        sheet.rails.add((net, snap(rail_p)))
+    sheet.rail("VSS", rail_n, 0, width, "ptap")
+
+    # diode sinks in common centroid, dummies apart, feet and preset
+    dummy = (sink_w, [("VSS", L)], ["VSS", "VSS"], True, None)
+    units = {"A": (sink_w, [("DL", L)] * 2, ["FA", "DL", "FA"], True, None),
+             "AA": (sink_w, [("DL", L)] * 4, ["FA", "DL", "FA", "DL", "FA"], True, None),
+             "B": (sink_w, [("DLB", L)] * 2, ["FB", "DLB", "FB"], True, None),
+             "BB": (sink_w, [("DLB", L)] * 4, ["FB", "DLB", "FB", "DLB", "FB"], True, None)}
+    islands = ["A", "BB", "AA", "BB", "A"] if sink_pattern == "ABBAABBA" else ["A", "BB", "A"]
+    groups = [dummy] + [units[name] for name in islands] + [dummy] + [
+        (foot_w, [("CL", 0.15)] * 2, ["FA", "VSS", "FA"], False, None),
+        (foot_w, [("CL", 0.15)] * 2, ["FB", "VSS", "FB"], False, None),
+        (0.5, [("SLEEP", 0.15), ("CL", 0.15), ("SLEEP", 0.15)], ["SLB", "VSS", "PE", "VSS"], False, None),
+        (1.0, [("PE", 0.15)] * 2, ["DL", "VPRE", "DLB"], False, None),
+        (2.5, [("VPRE", L)] * 2, ["VSS", "VPRE", "VSS"], True, None),
+    ]
+    row(sheet, 0.2, n_top, False, groups, low, mid_n, "n")
+
+    # cross-coupled pair: P1 either side of P2, each in a well on its own source
+    def pair(source, drain, gate, fingers, well):
+        nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        return (pair_w, [(gate, L)] * fingers, nets, True, well)
+
+    groups = [pair("RBL", "DL", "DLB", pair_fingers, "RBL:left"),
+              pair("RBLB", "DLB", "DL", 2 * pair_fingers, "RBLB"),
+              pair("RBL", "DL", "DLB", pair_fingers, "RBL:right"),
+              (1.0, [("SLEEP", 0.25), ("SLEEP", 0.25), ("VB", 0.5)], ["SLB", "VDD", None, "VPRE"], False, "VDD"),
+              (2.0, [("CL", 0.25), ("SLEEP", 0.25)], ["VDD", None, "PE"], False, "VDD"),
+              (0.5, [("SLB", 0.25)] * 2, ["DL", "VDD", "DLB"], False, "VDD")]
+    _, spans = row(sheet, 0.2, y_p, True, groups, high, mid_p, "p")
+    for (x0, x1), net, well in zip(spans[:3], ["RBL", "RBLB", "RBL"], ["RBL:left", "RBLB", "RBL:right"]):
+        sheet.rail(net, rail_p, x0, x1, "ntap", well)
+    sheet.rail("VDD", rail_p, spans[3][0], spans[-1][1], "ntap")
+
+    left, right = (spans[0][0] + spans[0][1]) / 2, (spans[2][0] + spans[2][1]) / 2
+    sheet.link("RBL", left)
+    sheet.link("RBL", right)
+    for net, x in zip(["DL", "DLB", "CL", "SLEEP", "PE", "VPRE", "SLB", "VSS"],
+                      [0.7, 4.3, 5.3, 6.3, 7.3, 8.3, 14.5, 15.5]):
+        sheet.link(net, x)
+    for net in ("DL", "DLB"):
+        sheet.label(net, 0.4, low[net])
+    for net in ("CL", "SLEEP", "VB"):
+        sheet.label(net, 0.4, mid_p[net])
+    for net, span in (("RBL", spans[0]), ("RBLB", spans[1]), ("VDD", spans[3])):
+        sheet.label(net, span[0] + 0.3, rail_p)
+    sheet.label("VSS", 0.4, rail_n)
+    sheet.finish(wells={"VDD", "RBL", "RBLB"})
+    return sheet
+
+
+CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
 
 
 def main(names):
