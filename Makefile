@@ -3,17 +3,18 @@
 # ==============================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: build read test pytest signoff gmid column clean
+.PHONY: build read test pytest signoff gmid column layout png clean
 
 # --------------------------------------------------------------
 # Build
 # --------------------------------------------------------------
 
-build: $(VVP) column
+build: $(VVP) column layout
 
 $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 	mkdir -p $(dir $@)
@@ -22,6 +23,12 @@ $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 column:
 	$(PYTHON) scripts/column.py
 	git diff --exit-code -- spice/column.spice
+
+layout:
+	$(PYTHON) layout/core.py
+
+png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py
 
 gmid:
 	$(PYTHON) scripts/gmid.py --work build/gmid

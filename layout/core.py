@@ -34,12 +34,11 @@ END       = 0.31    # diffusion past the last gate
 MID       = 0.30    # diffusion between two gates
 HEAD      = 0.33    # poly head of a gate contact
 HEAD_GAP  = 0.20    # head to diffusion
-LEVEL     = 0.60    # second head level, for narrow gates side by side
 PITCH     = 0.48    # met1 track pitch
 TRACK     = 0.26    # met1 track width
 RAIL      = 0.48    # met1 width of a tap rail
-GROUP_GAP = 0.40    # diffusion to diffusion of one flavour
-FLAVOUR_GAP = 1.00  # lvt to plain, n to p across a band edge
+GROUP_GAP   = 0.30  # diffusion to diffusion of one flavour
+FLAVOUR_GAP = 0.80  # lvt to plain
 
 
 def snap(value):
@@ -58,6 +57,8 @@ class Sheet:
         self.wells = {}
         self.heads = []
         self.drops = {}
+        self.used = {}
+        self.columns = []
         self.rails = set()
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
@@ -70,7 +71,13 @@ class Sheet:
     def cut(self, layer, x, y, size=CUT, net=None):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def label(self, net, x, y, layer=MET1):
+    def label(self, net, y, x=None, layer=MET1):
+        """Port label on the track of net at y, over its first contact unless x is given."""
+        if x is None and (net, snap(y)) in self.rails:
+            x = min(x0 for ty, x0, _ in self.tracks[net] if ty == snap(y)) + 0.4
+        elif x is None:
+            x = min(self.used[(net, snap(y))])
+        self.use(net, x, y)
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
     # ----------------------------------------------------------
@@ -78,17 +85,24 @@ class Sheet:
     # ----------------------------------------------------------
 
     def track(self, net, y, x0, x1):
-        self.rect(MET1, x0, y - TRACK / 2, x1, y + TRACK / 2, net)
+        """A met1 track that may run from x0 to x1; it is drawn at the end over its contacts only."""
         self.tracks.setdefault(net, []).append((snap(y), snap(x0), snap(x1)))
+        self.used[(net, snap(y))] = []
+
+    def use(self, net, x, y):
+        key = (net, snap(y))
+        if key in self.used:
+            self.used[key].append(x)
 
     def rail(self, net, y, x0, x1, kind, well=None):
         """Tap strip under a met1 rail: kind "ptap" on the substrate, "ntap" in a well."""
-        tap = self.rect(TAP, x0, y - 0.205, x1, y + 0.205)
+        # The tap stops short of the ends, so its well and implant stay inside the cell.
+        tap = self.rect(TAP, x0 + 0.2, y - 0.205, x1 - 0.2, y + 0.205)
         self.diffs[kind].append(tap)
         if kind == "ntap":
             self.wells.setdefault(well or net, []).append(tap)
         self.rect(LI, x0, y - 0.165, x1, y + 0.165, net)
-        count = int((x1 - x0 - 0.24 - CUT) / 0.51) + 1
+        count = int((x1 - x0 - 0.64 - CUT) / 0.51) + 1
         start = (x0 + x1) / 2 - (count - 1) * 0.51 / 2
         for index in range(count):
             self.cut(LICON, start + index * 0.51, y)
@@ -97,15 +111,28 @@ class Sheet:
         self.rails.add((net, snap(y)))
         self.tracks.setdefault(net, []).append((snap(y), snap(x0), snap(x1)))
 
-    def link(self, net, x, low=None, high=None):
-        """Met2 column at x joining every track of net that passes x, within low..high."""
-        ys = [y for y, x0, x1 in self.tracks[net] if x0 + 0.2 <= x <= x1 - 0.2
-              and (low is None or y >= low) and (high is None or y <= high)]
+    def link(self, net, x=None):
+        """Met2 column joining every track of net; with no x, the free place nearest their contacts."""
+        if x is None:
+            xs = [value for (name, _), values in self.used.items() if name == net for value in values]
+            ys = [y for y, _, _ in self.tracks[net]]
+            centre = snap(sum(xs) / len(xs))
+            for step in range(200):
+                x = snap(centre + (step + 1) // 2 * 0.25 * (1 if step % 2 else -1))
+                if all(x0 + 0.2 <= x <= x1 - 0.2 for _, x0, x1 in self.tracks[net]) and not any(
+                        abs(x - other) < 0.55 and low < max(ys) + 0.5 and high > min(ys) - 0.5
+                        for other, low, high in self.columns):
+                    break
+            else:
+                raise ValueError(f"{self.cell.name}: no place for the link of {net}")
+        ys = [y for y, x0, x1 in self.tracks[net] if x0 + 0.2 <= x <= x1 - 0.2]
         if len(ys) < 2:
             raise ValueError(f"{self.cell.name}: link of {net} at x = {x} meets {len(ys)} track")
         for y in ys:
             self.cut(VIA, x, y, 0.15)
+            self.use(net, x, y)
         self.rect(MET2, x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16, net)
+        self.columns.append((x, min(ys), max(ys)))
 
     def drop(self, net, x, y):
         """Contact from a gate's li to its track, merged with a near one of the same net.
@@ -122,6 +149,7 @@ class Sheet:
                 return
         self.drops.setdefault(key, []).append(x)
         self.cut(MCON, x, y)
+        self.use(net, x, y)
 
     # ----------------------------------------------------------
     # Finger row
@@ -139,11 +167,23 @@ class Sheet:
         def ry(dy):
             return base - sign * dy
 
+        # A lone gate shorter than its head spreads the head over the diffusion beside it,
+        # so the gap to the next group grows to keep poly spacing between heads.
+        def spread(index):
+            net, length = gates[index]
+            alone = all(gates[other][0] != net for other in (index - 1, index + 1) if 0 <= other < len(gates))
+            return max(0.0, (HEAD - length) / 2) if alone else 0.0
+
         spans, cursor = [], x + END
-        for _, length in gates:
+        for index, (net, length) in enumerate(gates):
+            if index:
+                gap = MID
+                if gates[index - 1][0] != net:
+                    gap = max(MID, spread(index - 1) + spread(index) + 0.21)
+                cursor += snap(gap)
             spans.append((cursor, cursor + length))
-            cursor += length + MID
-        right = cursor - MID + END
+            cursor += length
+        right = cursor + END
         diff = self.rect(DIFF, x, yd, right, yd + w)
         self.diffs[kind].append(diff)
         if lvt:
@@ -168,6 +208,7 @@ class Sheet:
                 self.rect(LI, cx - 0.085, min(bottom, ty - 0.085), cx + 0.085, top, net)
             if (net, snap(ty)) not in self.rails:
                 self.cut(MCON, cx, ty)
+                self.use(net, cx, ty)
 
         # gate groups, each with one poly head
         groups = []
@@ -176,11 +217,9 @@ class Sheet:
                 groups[-1][1].append(span)
             else:
                 groups.append((net, [span]))
-        narrow = any(g[-1][1] - g[0][0] < HEAD for _, g in groups)
         heads = []
-        for index, (net, group) in enumerate(groups):
-            level = index % 2 if narrow else 0
-            far = HEAD_GAP + HEAD + level * LEVEL
+        for net, group in groups:
+            far = HEAD_GAP + HEAD
             centre = (group[0][0] + group[-1][1]) / 2
             left = min(group[0][0], centre - HEAD / 2)
             right_edge = max(group[-1][1], centre + HEAD / 2)
@@ -212,6 +251,12 @@ class Sheet:
         return gdstk.offset(opened, -close, join="miter")
 
     def finish(self, wells):
+        for (net, y), xs in self.used.items():
+            if xs:
+                left, right = min(xs) - 0.2, max(xs) + 0.2
+                if right - left < 0.4:
+                    left, right = left - 0.1, right + 0.1
+                self.rect(MET1, left, y - TRACK / 2, right, y + TRACK / 2, net)
         for polygon in self.grown(self.diffs["n"] + self.diffs["ntap"], 0.125, 0.3):
             self.cell.add(gdstk.Polygon(polygon.points, *NSDM))
         for polygon in self.grown(self.diffs["p"] + self.diffs["ptap"], 0.125, 0.3):
@@ -302,8 +347,8 @@ def column(sheet, nets, y, x0, x1, step=PITCH):
     return placed
 
 
-def reach(narrow):
-    return HEAD_GAP + HEAD + (LEVEL if narrow else 0)
+def reach():
+    return HEAD_GAP + HEAD
 
 
 # --------------------------------------------------------------
@@ -318,24 +363,24 @@ def header():
     n_rows = [(0.0, 0.5, [("SLEEP", 0.15)], ["SB", "VSS"]),
               (1.3, 1.0, [("SB", 0.15)], ["GATE", "VSS"]),
               (2.6, 4.0, [("VVDD", 4.0)], ["VSS", "VSS"])]
-    width = 9.6
+    width = 8.35
 
     sheet = Sheet("header")
     tracks, yd_n, yd_p, height = bands(
         sheet, 0, width, 0,
         nets_n=["SB", "GATE"], nets_mid=["VVDD", "SLEEP", "SB", "GATE"], nets_p=["VVDD", "GATE", "SB"],
-        n_height=4.0, p_height=5.0, n_reach=reach(False), p_reach=reach(False))
+        n_height=4.0, p_height=5.0, n_reach=reach(), p_reach=reach())
     for x, w, gates, nets in n_rows:
         sheet.fingers(x + 0.3, yd_n + 4.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
     for x, w, gates, nets in p_rows:
         sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
 
-    for net, x in (("SB", 8.3), ("GATE", 8.9), ("VVDD", 7.7)):
-        sheet.link(net, x)
+    for net in ("SB", "GATE", "VVDD"):
+        sheet.link(net)
     for net in ("SLEEP", "VVDD"):
-        sheet.label(net, 0.4, tracks["mid"][net])
-    sheet.label("VDD", 0.4, tracks["high"]["VDD"])
-    sheet.label("VSS", 0.4, tracks["low"]["VSS"])
+        sheet.label(net, tracks["mid"][net])
+    sheet.label("VDD", tracks["high"]["VDD"])
+    sheet.label("VSS", tracks["low"]["VSS"])
     sheet.finish(wells={"VDD"})
     return sheet
 
@@ -357,7 +402,7 @@ def output_latch():
               (6.3, 0.42, [("D", 0.5), ("DB", 0.5)], ["DB", "VSS", "D"]),
               (8.5, 0.42, [("D", 0.15)], ["DX", "VSS"]),
               (10.8, 2.0, [("DX", 0.15)], ["DOUT", "VSS"])]
-    width = 13.0
+    width = 12.85
 
     sheet = Sheet("output_latch")
     tracks, yd_n, yd_p, height = bands(
@@ -365,19 +410,19 @@ def output_latch():
         nets_n=["SENB", "OUTN", "OBN", "DB", "D", "DX", "DOUT"],
         nets_mid=["DX", "DB", "D", "OUTB", "OUT", "SEN", "SENB", "OBN", "OUTN"],
         nets_p=["SENB", "OUTN", "OBN", "DX", "D", "DB", "DOUT", "U1", "U0"],
-        n_height=3.0, p_height=3.0, n_reach=reach(True), p_reach=reach(True))
+        n_height=3.0, p_height=3.0, n_reach=reach(), p_reach=reach())
     for x, w, gates, nets in n_rows:
         sheet.fingers(x + 0.3, yd_n + 3.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
     for x, w, gates, nets in p_rows:
         sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
 
-    for index, net in enumerate(["SENB", "OUTN", "OBN", "D", "DB", "DX", "DOUT"]):
-        sheet.link(net, 0.6 + index * 1.7)
+    for net in ["SENB", "OUTN", "OBN", "D", "DB", "DX", "DOUT"]:
+        sheet.link(net)
     for net in ("OUT", "OUTB", "SEN"):
-        sheet.label(net, 0.4, tracks["mid"][net])
-    sheet.label("DOUT", 0.4, tracks["high"]["DOUT"])
-    sheet.label("VDD", 0.4, tracks["high"]["VDD"])
-    sheet.label("VSS", 0.4, tracks["low"]["VSS"])
+        sheet.label(net, tracks["mid"][net])
+    sheet.label("DOUT", tracks["high"]["DOUT"])
+    sheet.label("VDD", tracks["high"]["VDD"])
+    sheet.label("VSS", tracks["low"]["VSS"])
     sheet.finish(wells={"VDD"})
     return sheet
 
@@ -408,7 +453,7 @@ def current_latch():
     cross_n_w = 4.0                                             # xna, xnb: 4 fingers of 4 um
     separation_w = 4.0                                          # xsa, xsb: 2 fingers of 4 um
     p_w = 2.0                                                   # xpa, xpb, xoap, xobp, xs2p: 2 um fingers
-    width = 22.8
+    width = 22.95
 
     sheet = Sheet("current_latch")
 
@@ -419,16 +464,16 @@ def current_latch():
     mirror_top = y_mirror + mirror_w
     # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
     # substrate rail runs between the two rows' gate tracks.
-    t1 = column(sheet, ["DL", "DLB"], mirror_top + reach(False) + 0.35, 0, width)
+    t1 = column(sheet, ["DL", "DLB"], mirror_top + reach() + 0.35, 0, width)
     t1["VSS"] = t1["DLB"] + 0.55
     sheet.rail("VSS", t1["VSS"], 0, width, "ptap")
     t1.update(column(sheet, ["SENI", "A", "AB", "SEN", "SENB"], t1["VSS"] + 0.55, 0, width))
-    y_n2 = t1["SENB"] + 0.35 + reach(True)
+    y_n2 = t1["SENB"] + 0.35 + reach()
     t2_n = column(sheet, ["VSS", "XA", "XB", "YA", "YB", "A", "AB", "OUT", "OUTB", "SENB", "SENI"],
                   y_n2 + 0.3, 0, width)
     y_p3 = max(t2_n.values()) + PITCH + 7 * PITCH - (p_w - 0.3)
     t2_p = column(sheet, ["VVDD", "A", "AB", "OUT", "OUTB", "SENB", "SENI", "VDD"], y_p3 + p_w - 0.3, 0, width, -PITCH)
-    t3 = column(sheet, ["A", "AB", "SENI", "SENB", "SEN"], y_p3 + p_w + reach(True) + 0.35, 0, width)
+    t3 = column(sheet, ["A", "AB", "SENI", "SENB", "SEN"], y_p3 + p_w + reach() + 0.35, 0, width)
     rail_p = t3["SEN"] + 0.55
     sheet.rail("VSS", rail_n, 0, width, "ptap")
     sheet.rail("VDD", rail_p, 0, width, "ntap")
@@ -465,15 +510,15 @@ def current_latch():
     ]
     row(sheet, 0.2, y_p3 + p_w, False, groups, t2_p, t3, "p")
 
-    for index, net in enumerate(["VSS", "XA", "XB", "A", "AB", "SENI", "SENB", "SEN", "OUT", "OUTB", "VDD"]):
-        sheet.link(net, 0.7 + index * 2.0)
+    for net in ["A", "AB", "SENI", "OUT", "OUTB", "XA", "XB", "SENB", "SEN", "VSS", "VDD"]:
+        sheet.link(net)
     for net in ("DL", "DLB", "SEN"):
-        sheet.label(net, 0.4, t1[net])
+        sheet.label(net, t1[net])
     for net in ("OUT", "OUTB"):
-        sheet.label(net, 0.4, t2_n[net])
-    sheet.label("VVDD", 0.4, t2_p["VVDD"])
-    sheet.label("VDD", 0.4, rail_p)
-    sheet.label("VSS", 0.4, rail_n)
+        sheet.label(net, t2_n[net])
+    sheet.label("VVDD", t2_p["VVDD"])
+    sheet.label("VDD", rail_p)
+    sheet.label("VSS", rail_n)
     sheet.finish(wells={"VDD"})
     return sheet
 
@@ -487,7 +532,7 @@ def conveyor():
     sink_w, sink_pattern = 5.0, "ABBAABBA"     # xn1, xn2: 8 fingers of 5 um each
     pair_w, pair_fingers = 8.0, 4              # xp1, xp2: 8 fingers of 8 um each, wells apart
     foot_w = 5.0                               # xfa, xfb: 2 fingers of 5 um
-    width = 27.8
+    width = 25.9
 
     sheet = Sheet("conveyor")
 
@@ -497,9 +542,9 @@ def conveyor():
     low = column(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
     low["VSS"] = rail_n
     n_top = y_n + sink_w
-    mid_n = column(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach(True) + 0.35, 0, width)
+    mid_n = column(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach() + 0.35, 0, width)
     mid_p = column(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
-    y_p = mid_p["SLB"] + 0.35 + reach(True)
+    y_p = mid_p["SLB"] + 0.35 + reach()
     high = column(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
     rail_p = y_p + pair_w + 0.5
     for net in ("RBL", "RBLB", "VDD"):
@@ -542,16 +587,15 @@ def conveyor():
     left, right = (spans[0][0] + spans[0][1]) / 2, (spans[2][0] + spans[2][1]) / 2
     sheet.link("RBL", left)
     sheet.link("RBL", right)
-    for net, x in zip(["DL", "DLB", "CL", "SLEEP", "PE", "VPRE", "SLB", "VSS"],
-                      [0.7, 4.3, 5.3, 6.3, 7.3, 8.3, 14.5, 15.5]):
-        sheet.link(net, x)
+    for net in ["DL", "DLB", "CL", "SLEEP", "PE", "VPRE", "SLB", "VSS"]:
+        sheet.link(net)
     for net in ("DL", "DLB"):
-        sheet.label(net, 0.4, low[net])
+        sheet.label(net, low[net])
     for net in ("CL", "SLEEP", "VB"):
-        sheet.label(net, 0.4, mid_p[net])
+        sheet.label(net, mid_p[net])
     for net, span in (("RBL", spans[0]), ("RBLB", spans[1]), ("VDD", spans[3])):
-        sheet.label(net, span[0] + 0.3, rail_p)
-    sheet.label("VSS", 0.4, rail_n)
+        sheet.label(net, rail_p, span[0] + 0.3)
+    sheet.label("VSS", rail_n)
     sheet.finish(wells={"VDD", "RBL", "RBLB"})
     return sheet
 
