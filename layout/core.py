@@ -559,12 +559,13 @@ def conveyor():
              "B": (sink_w, [("DLB", L)] * 2, ["FB", "DLB", "FB"], True, None),
              "BB": (sink_w, [("DLB", L)] * 4, ["FB", "DLB", "FB", "DLB", "FB"], True, None)}
     islands = ["A", "BB", "AA", "BB", "A"] if sink_pattern == "ABBAABBA" else ["A", "BB", "A"]
+    # the preset sits next to the sinks to keep the data lines short
     groups = [dummy] + [units[name] for name in islands] + [dummy] + [
+        (2.5, [("VPRE", L)] * 2, ["VSS", "VPRE", "VSS"], True, None),
+        (1.0, [("PE", 0.15)] * 2, ["DL", "VPRE", "DLB"], False, None),
+        (0.5, [("SLEEP", 0.15), ("CL", 0.15), ("SLEEP", 0.15)], ["SLB", "VSS", "PE", "VSS"], False, None),
         (foot_w, [("CL", 0.15)] * 2, ["FA", "VSS", "FA"], False, None),
         (foot_w, [("CL", 0.15)] * 2, ["FB", "VSS", "FB"], False, None),
-        (0.5, [("SLEEP", 0.15), ("CL", 0.15), ("SLEEP", 0.15)], ["SLB", "VSS", "PE", "VSS"], False, None),
-        (1.0, [("PE", 0.15)] * 2, ["DL", "VPRE", "DLB"], False, None),
-        (2.5, [("VPRE", L)] * 2, ["VSS", "VPRE", "VSS"], True, None),
     ]
     row(sheet, 0.2, n_top, False, groups, low, mid_n, "n")
 
@@ -576,9 +577,9 @@ def conveyor():
     groups = [pair("RBL", "DL", "DLB", pair_fingers, "RBL:left"),
               pair("RBLB", "DLB", "DL", 2 * pair_fingers, "RBLB"),
               pair("RBL", "DL", "DLB", pair_fingers, "RBL:right"),
+              (0.5, [("SLB", 0.25)] * 2, ["DL", "VDD", "DLB"], False, "VDD"),
               (1.0, [("SLEEP", 0.25), ("SLEEP", 0.25), ("VB", 0.5)], ["SLB", "VDD", None, "VPRE"], False, "VDD"),
-              (2.0, [("CL", 0.25), ("SLEEP", 0.25)], ["VDD", None, "PE"], False, "VDD"),
-              (0.5, [("SLB", 0.25)] * 2, ["DL", "VDD", "DLB"], False, "VDD")]
+              (2.0, [("CL", 0.25), ("SLEEP", 0.25)], ["VDD", None, "PE"], False, "VDD")]
     _, spans = row(sheet, 0.2, y_p, True, groups, high, mid_p, "p")
     for (x0, x1), net, well in zip(spans[:3], ["RBL", "RBLB", "RBL"], ["RBL:left", "RBLB", "RBL:right"]):
         sheet.rail(net, rail_p, x0, x1, "ntap", well)

@@ -9,7 +9,7 @@ Failure
 -------
 
 With the four core cells drawn and extracted (capacitance only), the
-delay bench of the read path gave 1.931 ns from SEN to DOUT at ss_cold,
+delay bench of the read path gave 1.930 ns from SEN to DOUT at ss_cold,
 against 1.371 ns on the schematics and the 1.5 ns limit. The core's own
 rows, on the same netlists, give the stage times in the table below.
 
@@ -46,15 +46,15 @@ wiring loads of the extraction are listed below.
    * - cell
      - nets and wiring capacitance
    * - conveyor
-     - DL 26.2 fF, DLB 25.5 fF, RBL 15.1 fF, FA and FB 9 fF
+     - DL 24.7 fF, DLB 24.1 fF, RBL 15.1 fF, FA and FB 10 fF
    * - current latch
      - A 13.7 fF, AB 12.9 fF, XA 13.2 fF, XB 11.2 fF, SENI 9.8 fF
    * - output latch
      - D 8.2 fF, DB 6.1 fF, DX 5.0 fF, SENB 4.8 fF
 
 The data lines reach the sinks, P1 and P2, the preset and the sleep
-pull-ups. The last two sit at the far end of the conveyor, so all four
-data-line tracks run the cell's full 26 um. The latch nodes A and AB
+pull-ups, so each has four tracks across the 14 um of the sinks and of
+P1 and P2, and a column between them. The latch nodes A and AB
 join tracks below the cross-coupled NMOS and above the cross-coupled
 PMOS, with a track each for the drains in the channel between them.
 
@@ -63,8 +63,9 @@ Fix
 
 Not made yet. The cross-coupled NMOS and PMOS of the latch are to face
 each other across one shared gate channel, so that A and AB need one
-track each and no column. The conveyor's preset and sleep pull-ups
-move next to the sinks and P1 and P2, and the output latch's write
-stacks sit beside the holding inverters. The stage budgets themselves
+track each and no column. The conveyor's data lines need one channel
+between the sinks and P1 and P2, with the gates of both rows on it,
+and the output latch's write stacks are to sit beside the holding
+inverters. The stage budgets themselves
 need the circuit to be faster at ss_cold, which the sizing of the
 conveyor and latch must settle before the layout is drawn again.
