@@ -1,0 +1,620 @@
+# ==============================================================
+# core.py   Drawn sense core cells for sky130A
+# ==============================================================
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA   = (68, 44)
+MET2  = (69, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+NPC   = (95, 20)
+LVTN  = (125, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5)}
+
+# --------------------------------------------------------------
+# Rules used by the helpers
+# --------------------------------------------------------------
+
+CUT       = 0.17    # licon and mcon
+END       = 0.31    # diffusion past the last gate
+MID       = 0.30    # diffusion between two gates
+HEAD      = 0.33    # poly head of a gate contact
+HEAD_GAP  = 0.20    # head to diffusion
+PITCH     = 0.48    # met1 track pitch
+TRACK     = 0.26    # met1 track width
+RAIL      = 0.48    # met1 width of a tap rail
+GROUP_GAP   = 0.30  # diffusion to diffusion of one flavour
+FLAVOUR_GAP = 0.80  # lvt to plain
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Sheet:
+    """One leaf cell: shapes, the nets of its routing shapes and its tracks."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.nets = {LI: [], MET1: [], MET2: [], POLY: []}
+        self.tracks = {}
+        self.diffs = {"n": [], "p": [], "ntap": [], "ptap": []}
+        self.lvt = []
+        self.wells = {}
+        self.heads = []
+        self.drops = {}
+        self.used = {}
+        self.columns = []
+        self.rails = set()
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, y0, x1, y1 = map(snap, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        if layer in self.nets and net is not None:
+            self.nets[layer].append((x0, y0, x1, y1, net))
+        return x0, y0, x1, y1
+
+    def cut(self, layer, x, y, size=CUT, net=None):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, net, y, x=None, layer=MET1):
+        """Port label on the track of net at y, over its first contact unless x is given."""
+        if x is None and (net, snap(y)) in self.rails:
+            x = min(x0 for ty, x0, _ in self.tracks[net] if ty == snap(y)) + 0.4
+        elif x is None:
+            x = min(self.used[(net, snap(y))])
+        self.use(net, x, y)
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    # ----------------------------------------------------------
+    # Tracks, rails and links
+    # ----------------------------------------------------------
+
+    def track(self, net, y, x0, x1):
+        """A met1 track that may run from x0 to x1; it is drawn at the end over its contacts only."""
+        self.tracks.setdefault(net, []).append((snap(y), snap(x0), snap(x1)))
+        self.used[(net, snap(y))] = []
+
+    def use(self, net, x, y):
+        key = (net, snap(y))
+        if key in self.used:
+            self.used[key].append(x)
+
+    def rail(self, net, y, x0, x1, kind, well=None):
+        """Tap strip under a met1 rail: kind "ptap" on the substrate, "ntap" in a well."""
+        # The tap stops short of the ends, so its well and implant stay inside the cell.
+        tap = self.rect(TAP, x0 + 0.2, y - 0.205, x1 - 0.2, y + 0.205)
+        self.diffs[kind].append(tap)
+        if kind == "ntap":
+            self.wells.setdefault(well or net, []).append(tap)
+        self.rect(LI, x0, y - 0.165, x1, y + 0.165, net)
+        count = int((x1 - x0 - 0.64 - CUT) / 0.51) + 1
+        start = (x0 + x1) / 2 - (count - 1) * 0.51 / 2
+        for index in range(count):
+            self.cut(LICON, start + index * 0.51, y)
+            self.cut(MCON, start + index * 0.51, y)
+        self.rect(MET1, x0, y - RAIL / 2, x1, y + RAIL / 2, net)
+        self.rails.add((net, snap(y)))
+        self.tracks.setdefault(net, []).append((snap(y), snap(x0), snap(x1)))
+
+    def link(self, net, x=None):
+        """Met2 column joining every track of net; with no x, the free place nearest their contacts."""
+        if x is None:
+            xs = [value for (name, _), values in self.used.items() if name == net for value in values]
+            ys = [y for y, _, _ in self.tracks[net]]
+            centre = snap(sum(xs) / len(xs))
+            for step in range(200):
+                x = snap(centre + (step + 1) // 2 * 0.25 * (1 if step % 2 else -1))
+                if all(x0 + 0.2 <= x <= x1 - 0.2 for _, x0, x1 in self.tracks[net]) and not any(
+                        abs(x - other) < 0.55 and low < max(ys) + 0.5 and high > min(ys) - 0.5
+                        for other, low, high in self.columns):
+                    break
+            else:
+                raise ValueError(f"{self.cell.name}: no place for the link of {net}")
+        ys = [y for y, x0, x1 in self.tracks[net] if x0 + 0.2 <= x <= x1 - 0.2]
+        if len(ys) < 2:
+            raise ValueError(f"{self.cell.name}: link of {net} at x = {x} meets {len(ys)} track")
+        for y in ys:
+            self.cut(VIA, x, y, 0.15)
+            self.use(net, x, y)
+        self.rect(MET2, x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16, net)
+        self.columns.append((x, min(ys), max(ys)))
+
+    def drop(self, net, x, y):
+        """Contact from a gate's li to its track, merged with a near one of the same net.
+
+        Heads of the two rows meet on a shared track; drops closer than a contact pitch would
+        leave a notch in li and two overlapping mcons, so they are bridged and share one mcon.
+        """
+        key = (net, snap(y))
+        if key in self.rails:
+            return
+        for other in self.drops.get(key, []):
+            if abs(other - x) < 0.5:
+                self.rect(LI, min(x, other) - 0.085, y - 0.085, max(x, other) + 0.085, y + 0.085, net)
+                return
+        self.drops.setdefault(key, []).append(x)
+        self.cut(MCON, x, y)
+        self.use(net, x, y)
+
+    # ----------------------------------------------------------
+    # Finger row
+    # ----------------------------------------------------------
+
+    def fingers(self, x, yd, w, gates, nets, kind, up, sd, gate, lvt=False, well="VDD"):
+        """One diffusion with gates [(net, l)] between S/D nets (None: no contact).
+
+        up: S/D contacts run up to their tracks in sd and gates down to theirs in gate;
+        otherwise the row is mirrored. Returns the right edge of the diffusion.
+        """
+        sign = 1 if up else -1
+        base = yd if up else yd + w
+
+        def ry(dy):
+            return base - sign * dy
+
+        # A lone gate shorter than its head spreads the head over the diffusion beside it,
+        # so the gap to the next group grows to keep poly spacing between heads.
+        def spread(index):
+            net, length = gates[index]
+            alone = all(gates[other][0] != net for other in (index - 1, index + 1) if 0 <= other < len(gates))
+            return max(0.0, (HEAD - length) / 2) if alone else 0.0
+
+        spans, cursor = [], x + END
+        for index, (net, length) in enumerate(gates):
+            if index:
+                gap = MID
+                if gates[index - 1][0] != net:
+                    gap = max(MID, spread(index - 1) + spread(index) + 0.21)
+                cursor += snap(gap)
+            spans.append((cursor, cursor + length))
+            cursor += length
+        right = cursor + END
+        diff = self.rect(DIFF, x, yd, right, yd + w)
+        self.diffs[kind].append(diff)
+        if lvt:
+            self.lvt.append(diff)
+        if kind == "p":
+            self.wells.setdefault(well, []).append(diff)
+
+        # source and drain contacts
+        centres = [x + 0.145] + [(spans[i][1] + spans[i + 1][0]) / 2 for i in range(len(spans) - 1)] + [right - 0.145]
+        count = int((w - 0.12 - CUT) / 0.34 + 1e-6) + 1
+        lows = [yd + w / 2 + (i - (count - 1) / 2) * 0.34 for i in range(count)]
+        for cx, net in zip(centres, nets):
+            if net is None:
+                continue
+            for cy in lows:
+                self.cut(LICON, cx, cy)
+            ty = sd[net]
+            bottom, top = lows[0] - CUT / 2 - 0.08, lows[-1] + CUT / 2 + 0.08
+            if up:
+                self.rect(LI, cx - 0.085, bottom, cx + 0.085, max(top, ty + 0.085), net)
+            else:
+                self.rect(LI, cx - 0.085, min(bottom, ty - 0.085), cx + 0.085, top, net)
+            if (net, snap(ty)) not in self.rails:
+                self.cut(MCON, cx, ty)
+                self.use(net, cx, ty)
+
+        # gate groups, each with one poly head
+        groups = []
+        for (net, _), span in zip(gates, spans):
+            if groups and groups[-1][0] == net:
+                groups[-1][1].append(span)
+            else:
+                groups.append((net, [span]))
+        heads = []
+        for net, group in groups:
+            far = HEAD_GAP + HEAD
+            centre = (group[0][0] + group[-1][1]) / 2
+            left = min(group[0][0], centre - HEAD / 2)
+            right_edge = max(group[-1][1], centre + HEAD / 2)
+            self.rect(POLY, left, ry(far - HEAD), right_edge, ry(far), net)
+            for g0, g1 in group:
+                self.rect(POLY, g0, ry(far - HEAD), g1, ry(-(w + 0.13)), net)
+            cy = ry(far - HEAD / 2)
+            self.cut(LICON, centre, cy)
+            heads.append((centre, cy))
+            self.heads.append((snap(centre), net, kind))
+            ty = gate[net]
+            self.rect(LI, centre - 0.085, cy, centre + 0.085, ty - sign * 0.085, net)
+            self.rect(LI, centre - 0.085, cy - HEAD / 2, centre + 0.085, cy + HEAD / 2, net)
+            self.drop(net, centre, ty)
+        xs = [hx for hx, _ in heads]
+        ys = [hy for _, hy in heads]
+        self.rect(NPC, min(xs) - 0.185, min(ys) - 0.185, max(xs) + 0.185, max(ys) + 0.185)
+        return right
+
+    # ----------------------------------------------------------
+    # Implants, wells and checks
+    # ----------------------------------------------------------
+
+    def grown(self, rects, margin, close=0.5):
+        shapes = [gdstk.rectangle((a, b), (c, d)) for a, b, c, d in rects]
+        if not shapes:
+            return []
+        opened = gdstk.offset(shapes, margin + close, join="miter")
+        return gdstk.offset(opened, -close, join="miter")
+
+    def finish(self, wells):
+        for (net, y), xs in self.used.items():
+            if xs:
+                left, right = min(xs) - 0.2, max(xs) + 0.2
+                if right - left < 0.4:
+                    left, right = left - 0.1, right + 0.1
+                self.rect(MET1, left, y - TRACK / 2, right, y + TRACK / 2, net)
+        for polygon in self.grown(self.diffs["n"] + self.diffs["ntap"], 0.125, 0.3):
+            self.cell.add(gdstk.Polygon(polygon.points, *NSDM))
+        for polygon in self.grown(self.diffs["p"] + self.diffs["ptap"], 0.125, 0.3):
+            self.cell.add(gdstk.Polygon(polygon.points, *PSDM))
+        for polygon in self.grown(self.lvt, 0.18, 0.3):
+            self.cell.add(gdstk.Polygon(polygon.points, *LVTN))
+        for name, rects in self.wells.items():
+            if name.split(":")[0] not in wells:
+                raise ValueError(f"{self.cell.name}: well {name} has no tie")
+            x0 = min(r[0] for r in rects) - 0.2
+            y0 = min(r[1] for r in rects) - 0.2
+            x1 = max(r[2] for r in rects) + 0.2
+            y1 = max(r[3] for r in rects) + 0.2
+            self.rect(NWELL, x0, y0, x1, y1)
+        self.check()
+
+    def check(self):
+        """Different nets too close on li, met1, met2 or poly: a slip in the tables."""
+        spacing = {LI: 0.17, MET1: 0.14, MET2: 0.14, POLY: 0.21}
+        problems = []
+        for layer, shapes in self.nets.items():
+            shapes = sorted(shapes)
+            for i, (a0, b0, a1, b1, net) in enumerate(shapes):
+                for c0, d0, c1, d1, other in shapes[i + 1:]:
+                    if c0 >= a1 + spacing[layer]:
+                        break
+                    gap_x = max(c0 - a1, a0 - c1)
+                    gap_y = max(d0 - b1, b0 - d1)
+                    if other == net:
+                        continue
+                    if max(gap_x, gap_y) < spacing[layer] - 1e-6:
+                        problems.append(f"{layer}: {net} {(a0, b0, a1, b1)} against {other} {(c0, d0, c1, d1)}")
+        if problems:
+            raise ValueError(f"{self.cell.name}:\n  " + "\n  ".join(problems[:20]))
+
+
+def bands(sheet, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD"):
+    """Tracks of a cell with an NMOS row under a PMOS row: {side: {net: y}} and the two diffusion edges.
+
+    S/D tracks start over their own diffusion, so short lists cost no height.
+    """
+    rail_n = bottom + 0.3
+    n_top = max(rail_n + 0.5 + n_height, rail_n + 0.55 + 0.3 + (len(nets_n) - 1) * PITCH if nets_n else 0)
+    low = {net: n_top - 0.3 - index * PITCH for index, net in enumerate(nets_n)}
+    mid, y = {}, n_top + n_reach + 0.35
+    for net in nets_mid:
+        mid[net] = y
+        y += PITCH
+    yd_p = y - PITCH + 0.35 + p_reach
+    high = {net: yd_p + 0.3 + index * PITCH for index, net in enumerate(nets_p)}
+    rail_p = max([ty + 0.55 for ty in high.values()] + [yd_p + p_height + 0.5])
+    for side in (low, mid, high):
+        for net, ty in side.items():
+            sheet.track(net, ty, x0, x1)
+    sheet.rail("VSS", rail_n, x0, x1, "ptap")
+    sheet.rail(well, rail_p, x0, x1, "ntap")
+    low["VSS"], high[well] = rail_n, rail_p
+    return {"low": low, "mid": mid, "high": high}, n_top - n_height, yd_p, rail_p + 0.3
+
+
+def row(sheet, x, edge, up, groups, sd, gate, kind):
+    """Groups of fingers left to right, gate sides aligned on edge: the right edge and each group's span.
+
+    A group is (w, gates, S/D nets, lvt, well); wells of other nets keep the nwell spacing.
+    """
+    previous, spans = None, []
+    for w, gates, nets, lvt, well in groups:
+        if previous is not None:
+            if kind == "p" and well != previous[1]:
+                x += 1.7
+            elif lvt != previous[0]:
+                x += FLAVOUR_GAP
+            else:
+                x += GROUP_GAP
+        yd = edge if up else edge - w
+        left, x = x, sheet.fingers(x, yd, w, gates, nets, kind, up, sd, gate, lvt, well)
+        spans.append((left, x))
+        previous = (lvt, well)
+    return x, spans
+
+
+def column(sheet, nets, y, x0, x1, step=PITCH):
+    """Tracks from y, one a pitch (step < 0 goes down): {net: y}."""
+    placed = {}
+    for index, net in enumerate(nets):
+        placed[net] = y + index * step
+        sheet.track(net, placed[net], x0, x1)
+    return placed
+
+
+def reach():
+    return HEAD_GAP + HEAD
+
+
+# --------------------------------------------------------------
+# Header
+# --------------------------------------------------------------
+
+def header():
+    # device table: (x, w, gates, S/D nets)
+    p_rows = [(0.0, 1.0, [("SLEEP", 0.25)], ["SB", "VDD"]),
+              (1.3, 2.0, [("SB", 0.25)], ["GATE", "VDD"]),
+              (2.6, 5.0, [("GATE", 0.5)] * 6, ["VVDD", "VDD"] * 3 + ["VVDD"])]
+    n_rows = [(0.0, 0.5, [("SLEEP", 0.15)], ["SB", "VSS"]),
+              (1.3, 1.0, [("SB", 0.15)], ["GATE", "VSS"]),
+              (2.6, 4.0, [("VVDD", 4.0)], ["VSS", "VSS"])]
+    width = 8.35
+
+    sheet = Sheet("header")
+    tracks, yd_n, yd_p, height = bands(
+        sheet, 0, width, 0,
+        nets_n=["SB", "GATE"], nets_mid=["VVDD", "SLEEP", "SB", "GATE"], nets_p=["VVDD", "GATE", "SB"],
+        n_height=4.0, p_height=5.0, n_reach=reach(), p_reach=reach())
+    for x, w, gates, nets in n_rows:
+        sheet.fingers(x + 0.3, yd_n + 4.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
+    for x, w, gates, nets in p_rows:
+        sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
+
+    for net in ("SB", "GATE", "VVDD"):
+        sheet.link(net)
+    for net in ("SLEEP", "VVDD"):
+        sheet.label(net, tracks["mid"][net])
+    sheet.label("VDD", tracks["high"]["VDD"])
+    sheet.label("VSS", tracks["low"]["VSS"])
+    sheet.finish(wells={"VDD"})
+    return sheet
+
+
+# --------------------------------------------------------------
+# Output latch
+# --------------------------------------------------------------
+
+def output_latch():
+    p_rows = [(0.0, 1.0, [("SEN", 0.25), ("OUT", 0.25)], ["SENB", "VDD", "OUTN"]),
+              (1.8, 1.0, [("OUTB", 0.25), ("D", 0.25)], ["OBN", "VDD", "DX"]),
+              (3.6, 3.0, [("OUTN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OUTN", 0.15)], ["D", "U1", "VDD", "U1", "D"]),
+              (6.3, 3.0, [("OBN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OBN", 0.15)], ["DB", "U0", "VDD", "U0", "DB"]),
+              (9.0, 0.42, [("D", 0.25), ("DB", 0.25)], ["DB", "VDD", "D"]),
+              (10.8, 3.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"])]
+    n_rows = [(0.0, 0.5, [("SEN", 0.15)], ["SENB", "VSS"]),
+              (1.1, 1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"]),
+              (3.6, 3.0, [("OUT", 0.15), ("SEN", 0.15), ("SEN", 0.15), ("OUTB", 0.15)], ["DB", None, "VSS", None, "D"]),
+              (6.3, 0.42, [("D", 0.5), ("DB", 0.5)], ["DB", "VSS", "D"]),
+              (8.5, 0.42, [("D", 0.15)], ["DX", "VSS"]),
+              (10.8, 2.0, [("DX", 0.15)], ["DOUT", "VSS"])]
+    width = 12.85
+
+    sheet = Sheet("output_latch")
+    tracks, yd_n, yd_p, height = bands(
+        sheet, 0, width, 0,
+        nets_n=["SENB", "OUTN", "OBN", "DB", "D", "DX", "DOUT"],
+        nets_mid=["DX", "DB", "D", "OUTB", "OUT", "SEN", "SENB", "OBN", "OUTN"],
+        nets_p=["SENB", "OUTN", "OBN", "DX", "D", "DB", "DOUT", "U1", "U0"],
+        n_height=3.0, p_height=3.0, n_reach=reach(), p_reach=reach())
+    for x, w, gates, nets in n_rows:
+        sheet.fingers(x + 0.3, yd_n + 3.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
+    for x, w, gates, nets in p_rows:
+        sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
+
+    for net in ["SENB", "OUTN", "OBN", "D", "DB", "DX", "DOUT"]:
+        sheet.link(net)
+    for net in ("OUT", "OUTB", "SEN"):
+        sheet.label(net, tracks["mid"][net])
+    sheet.label("DOUT", tracks["high"]["DOUT"])
+    sheet.label("VDD", tracks["high"]["VDD"])
+    sheet.label("VSS", tracks["low"]["VSS"])
+    sheet.finish(wells={"VDD"})
+    return sheet
+
+
+# --------------------------------------------------------------
+# Current latch
+# --------------------------------------------------------------
+
+def common_centroid(pattern, unit, drains, gates, source):
+    """S/D nets and gates of one diffusion in the order of pattern ("ABBA"), with a dummy at each end.
+
+    unit is the number of fingers of a letter; sources are shared, so the dummies are
+    tied to the source and dropped as shorted devices.
+    """
+    nets, fingers = [source, source], [(source, None)]
+    for letter in pattern:
+        for index in range(unit):
+            fingers.append((gates[letter], None))
+            nets.append(drains[letter] if index % 2 == 0 else source)
+    nets.append(source)
+    fingers.append((source, None))
+    return nets, fingers
+
+
+def current_latch():
+    L = 0.35
+    mirror_w, mirror_unit, mirror_pattern = 5.0, 4, "ABBAABBA"   # xma, xmb: 8 fingers of 5 um
+    cross_n_w = 4.0                                             # xna, xnb: 4 fingers of 4 um
+    separation_w = 4.0                                          # xsa, xsb: 2 fingers of 4 um
+    p_w = 2.0                                                   # xpa, xpb, xoap, xobp, xs2p: 2 um fingers
+    width = 22.95
+
+    sheet = Sheet("current_latch")
+
+    # vertical plan
+    rail_n = 0.3
+    y_mirror = 0.8
+    t0 = {}
+    mirror_top = y_mirror + mirror_w
+    # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
+    # substrate rail runs between the two rows' gate tracks.
+    t1 = column(sheet, ["DL", "DLB"], mirror_top + reach() + 0.35, 0, width)
+    t1["VSS"] = t1["DLB"] + 0.55
+    sheet.rail("VSS", t1["VSS"], 0, width, "ptap")
+    t1.update(column(sheet, ["SENI", "A", "AB", "SEN", "SENB"], t1["VSS"] + 0.55, 0, width))
+    y_n2 = t1["SENB"] + 0.35 + reach()
+    t2_n = column(sheet, ["VSS", "XA", "XB", "YA", "YB", "A", "AB", "OUT", "OUTB", "SENB", "SENI"],
+                  y_n2 + 0.3, 0, width)
+    y_p3 = max(t2_n.values()) + PITCH + 7 * PITCH - (p_w - 0.3)
+    t2_p = column(sheet, ["VVDD", "A", "AB", "OUT", "OUTB", "SENB", "SENI", "VDD"], y_p3 + p_w - 0.3, 0, width, -PITCH)
+    t3 = column(sheet, ["A", "AB", "SENI", "SENB", "SEN"], y_p3 + p_w + reach() + 0.35, 0, width)
+    rail_p = t3["SEN"] + 0.55
+    sheet.rail("VSS", rail_n, 0, width, "ptap")
+    sheet.rail("VDD", rail_p, 0, width, "ntap")
+    t0 = column(sheet, ["XA", "XB"], y_mirror + 0.3, 0, width)
+    t0["VSS"] = rail_n
+
+    # mirror copies, common centroid on one diffusion
+    nets, gates = common_centroid(mirror_pattern, mirror_unit, {"A": "XA", "B": "XB"}, {"A": "DL", "B": "DLB"}, "VSS")
+    row(sheet, 0.2, mirror_top, False, [(mirror_w, [(g, L) for g, _ in gates], nets, True, None)],
+        t0, t1, "n")
+
+    # separation, cross-coupled NMOS (ABBA, sources apart), outputs, SEN buffer
+    dummy = (cross_n_w, [("VSS", L)], ["VSS", "VSS"], True, None)
+    unit_a = (cross_n_w, [("AB", L)] * 2, ["YA", "A", "YA"], True, None)
+    unit_bb = (cross_n_w, [("A", L)] * 4, ["YB", "AB", "YB", "AB", "YB"], True, None)
+    groups = [
+        (separation_w, [("SENI", L)] * 2, ["XA", "YA", "XA"], True, None),
+        dummy, unit_a, unit_bb, unit_a, dummy,
+        (separation_w, [("SENI", L)] * 2, ["XB", "YB", "XB"], True, None),
+        (2.0, [("A", L), ("AB", L)], ["OUT", "VSS", "OUTB"], True, None),
+        (1.0, [("SEN", 0.15), ("SENB", 0.15), ("SENB", 0.15)], ["SENB", "VSS", "SENI", "VSS"], False, None),
+    ]
+    row(sheet, 0.2, y_n2, True, groups, t2_n, t1, "n")
+
+    # cross-coupled PMOS (ABBA), outputs, precharge, SEN buffer
+    groups = [
+        (p_w, [("AB", L)] * 2 + [("A", L)] * 4 + [("AB", L)] * 2,
+         ["VVDD", "A", "VVDD", "AB", "VVDD", "AB", "VVDD", "A", "VVDD"], True, "VDD"),
+        (p_w, [("A", L)] * 2, ["OUT", "VVDD", "OUT"], True, "VDD"),
+        (p_w, [("AB", L)] * 2, ["OUTB", "VVDD", "OUTB"], True, "VDD"),
+        (1.0, [("SENI", L)] * 3, ["A", "VVDD", "AB", "A"], True, "VDD"),
+        (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
+        (p_w, [("SENB", 0.25)] * 2, ["SENI", "VDD", "SENI"], False, "VDD"),
+    ]
+    row(sheet, 0.2, y_p3 + p_w, False, groups, t2_p, t3, "p")
+
+    for net in ["A", "AB", "SENI", "OUT", "OUTB", "XA", "XB", "SENB", "SEN", "VSS", "VDD"]:
+        sheet.link(net)
+    for net in ("DL", "DLB", "SEN"):
+        sheet.label(net, t1[net])
+    for net in ("OUT", "OUTB"):
+        sheet.label(net, t2_n[net])
+    sheet.label("VVDD", t2_p["VVDD"])
+    sheet.label("VDD", rail_p)
+    sheet.label("VSS", rail_n)
+    sheet.finish(wells={"VDD"})
+    return sheet
+
+
+# --------------------------------------------------------------
+# Conveyor
+# --------------------------------------------------------------
+
+def conveyor():
+    L = 0.35
+    sink_w, sink_pattern = 5.0, "ABBAABBA"     # xn1, xn2: 8 fingers of 5 um each
+    pair_w, pair_fingers = 8.0, 4              # xp1, xp2: 8 fingers of 8 um each, wells apart
+    foot_w = 5.0                               # xfa, xfb: 2 fingers of 5 um
+    width = 25.9
+
+    sheet = Sheet("conveyor")
+
+    # vertical plan
+    rail_n = 0.3
+    y_n = 0.8
+    low = column(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
+    low["VSS"] = rail_n
+    n_top = y_n + sink_w
+    mid_n = column(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach() + 0.35, 0, width)
+    mid_p = column(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
+    y_p = mid_p["SLB"] + 0.35 + reach()
+    high = column(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
+    rail_p = y_p + pair_w + 0.5
+    for net in ("RBL", "RBLB", "VDD"):
+        high[net] = rail_p
+        sheet.rails.add((net, snap(rail_p)))
+    sheet.rail("VSS", rail_n, 0, width, "ptap")
+
+    # diode sinks in common centroid, dummies apart, feet and preset
+    dummy = (sink_w, [("VSS", L)], ["VSS", "VSS"], True, None)
+    units = {"A": (sink_w, [("DL", L)] * 2, ["FA", "DL", "FA"], True, None),
+             "AA": (sink_w, [("DL", L)] * 4, ["FA", "DL", "FA", "DL", "FA"], True, None),
+             "B": (sink_w, [("DLB", L)] * 2, ["FB", "DLB", "FB"], True, None),
+             "BB": (sink_w, [("DLB", L)] * 4, ["FB", "DLB", "FB", "DLB", "FB"], True, None)}
+    islands = ["A", "BB", "AA", "BB", "A"] if sink_pattern == "ABBAABBA" else ["A", "BB", "A"]
+    # the preset sits next to the sinks to keep the data lines short
+    groups = [dummy] + [units[name] for name in islands] + [dummy] + [
+        (2.5, [("VPRE", L)] * 2, ["VSS", "VPRE", "VSS"], True, None),
+        (1.0, [("PE", 0.15)] * 2, ["DL", "VPRE", "DLB"], False, None),
+        (0.5, [("SLEEP", 0.15), ("CL", 0.15), ("SLEEP", 0.15)], ["SLB", "VSS", "PE", "VSS"], False, None),
+        (foot_w, [("CL", 0.15)] * 2, ["FA", "VSS", "FA"], False, None),
+        (foot_w, [("CL", 0.15)] * 2, ["FB", "VSS", "FB"], False, None),
+    ]
+    row(sheet, 0.2, n_top, False, groups, low, mid_n, "n")
+
+    # cross-coupled pair: P1 either side of P2, each in a well on its own source
+    def pair(source, drain, gate, fingers, well):
+        nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        return (pair_w, [(gate, L)] * fingers, nets, True, well)
+
+    groups = [pair("RBL", "DL", "DLB", pair_fingers, "RBL:left"),
+              pair("RBLB", "DLB", "DL", 2 * pair_fingers, "RBLB"),
+              pair("RBL", "DL", "DLB", pair_fingers, "RBL:right"),
+              (0.5, [("SLB", 0.25)] * 2, ["DL", "VDD", "DLB"], False, "VDD"),
+              (1.0, [("SLEEP", 0.25), ("SLEEP", 0.25), ("VB", 0.5)], ["SLB", "VDD", None, "VPRE"], False, "VDD"),
+              (2.0, [("CL", 0.25), ("SLEEP", 0.25)], ["VDD", None, "PE"], False, "VDD")]
+    _, spans = row(sheet, 0.2, y_p, True, groups, high, mid_p, "p")
+    for (x0, x1), net, well in zip(spans[:3], ["RBL", "RBLB", "RBL"], ["RBL:left", "RBLB", "RBL:right"]):
+        sheet.rail(net, rail_p, x0, x1, "ntap", well)
+    sheet.rail("VDD", rail_p, spans[3][0], spans[-1][1], "ntap")
+
+    left, right = (spans[0][0] + spans[0][1]) / 2, (spans[2][0] + spans[2][1]) / 2
+    sheet.link("RBL", left)
+    sheet.link("RBL", right)
+    for net in ["DL", "DLB", "CL", "SLEEP", "PE", "VPRE", "SLB", "VSS"]:
+        sheet.link(net)
+    for net in ("DL", "DLB"):
+        sheet.label(net, low[net])
+    for net in ("CL", "SLEEP", "VB"):
+        sheet.label(net, mid_p[net])
+    for net, span in (("RBL", spans[0]), ("RBLB", spans[1]), ("VDD", spans[3])):
+        sheet.label(net, rail_p, span[0] + 0.3)
+    sheet.label("VSS", rail_n)
+    sheet.finish(wells={"VDD", "RBL", "RBLB"})
+    return sheet
+
+
+CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
+
+
+def main(names):
+    out = Path(__file__).resolve().parent.parent / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    for name in names or CELLS:
+        sheet = CELLS[name]()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(sheet.cell)
+        library.write_gds(out / f"{name}.gds")
+        (x0, y0), (x1, y1) = sheet.cell.bounding_box()
+        print(f"{name:14s} {x1 - x0:6.2f} x {y1 - y0:6.2f} um  {(x1 - x0) * (y1 - y0):7.1f} um2")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
