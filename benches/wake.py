@@ -15,7 +15,8 @@ from readpath.measure import format_figure, measure_wake  # noqa: E402
 from readpath.waves import WaveError                      # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "wake.sp"
-WAITS    = (0, 1, 2)
+# The longest wait is the settled reference of VB for vb_step_mv.
+WAITS    = (0, 1, 2, 7)
 KIT      = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVERS  = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4")
 

@@ -30,8 +30,8 @@ vw0 wait0 0 {bit0 * vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sleep) v(sen) v(cl) v(exp) v(dout) v(xdut.vvdd)
-tran 20p 40n
-wrdata wake.dat v(sleep) v(sen) v(cl) v(exp) v(dout) v(xdut.vvdd)
+save v(sleep) v(sen) v(cl) v(exp) v(dout) v(xdut.vvdd) v(xdut.vb)
+tran 20p 52n
+wrdata wake.dat v(sleep) v(sen) v(cl) v(exp) v(dout) v(xdut.vvdd) v(xdut.vb)
 .endc
 .end

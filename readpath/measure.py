@@ -12,7 +12,7 @@ from readpath.waves import WaveError, crossings, first_crossing, load, sample, s
 
 READ_COLUMNS  = ("time", "sen", "cl", "exp", "dout", "bl", "blb")
 DELAY_COLUMNS = ("time", "sen", "cl", "exp", "dout")
-WAKE_COLUMNS  = ("time", "sleep", "sen", "cl", "exp", "dout", "vvdd")
+WAKE_COLUMNS  = ("time", "sleep", "sen", "cl", "exp", "dout", "vvdd", "vb")
 
 TOLERANCE = 0.1
 
@@ -167,8 +167,20 @@ def rail_rise(waves, t_wake, vdd, share=0.95):
     return reached - t_wake
 
 
+def bias_at_first_cl(waves, t_wake, vdd):
+    """VB where CL first starts to rise (10% of VDD) after the SLEEP edge."""
+    t_cl = first_crossing(waves.time, waves["cl"], 0.1 * vdd, "rise", after=t_wake)
+    if t_cl is None:
+        raise WaveError(f"{waves.path}: CL never rises after SLEEP falls")
+    return sample(waves.time, waves["vb"], t_cl)
+
+
 def measure_wake(paths, waits, vdd, listing=None):
-    """Figures of the wake bench over one file per wait."""
+    """Figures of the wake bench over one file per wait.
+
+    The longest wait is the settled reference of VB: vb_step_mv compares
+    VB at the first CL edge of the smallest passing wait with it.
+    """
     if len(paths) != len(waits):
         raise WaveError(f"{len(paths)} files for {len(waits)} waits")
     if len(set(waits)) != len(waits):
@@ -186,6 +198,8 @@ def measure_wake(paths, waits, vdd, listing=None):
         raise WaveError(f"no wait reads correctly ({reasons})")
 
     waves, t_wake, _, read = runs[waits.index(wait)]
+    settled = runs[waits.index(max(waits))]
+    vb_step = abs(bias_at_first_cl(waves, t_wake, vdd) - bias_at_first_cl(settled[0], settled[1], vdd))
     crossing = last_crossing(waves.time, waves["dout"], read, vdd)
     if crossing is None:
         raise WaveError(f"{waves.path}: DOUT never crosses {vdd / 2:.3f} V after wake, "
@@ -193,7 +207,8 @@ def measure_wake(paths, waits, vdd, listing=None):
     return {"wait_cycles":      wait,
             "sleep_to_dout_ns": (crossing - t_wake) * 1e9,
             "vvdd_at_wake_mv":  largest(run[2] for run in runs) * 1e3,
-            "vvdd_rise_ns":     largest(rail_rise(run[0], run[1], vdd) for run in runs) * 1e9}
+            "vvdd_rise_ns":     largest(rail_rise(run[0], run[1], vdd) for run in runs) * 1e9,
+            "vb_step_mv":       vb_step * 1e3}
 
 
 # --------------------------------------------------------------

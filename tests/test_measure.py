@@ -305,10 +305,11 @@ def test_inverted_dout_is_wrong(tmp_path):
 # Wake
 # --------------------------------------------------------------
 
-def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0, vvdd_full=8.0):
+def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0, vvdd_full=8.0, vb_at_cl=0.4):
     """SLEEP falls at 5 ns, SEN rises at 9 ns, DOUT moves from 0 to the expected 1 or stays.
 
-    VVDD ramps from vvdd_at_wake at 5 ns to VDD at vvdd_full ns.
+    VVDD ramps from vvdd_at_wake at 5 ns to VDD at vvdd_full ns. VB rises
+    from 0 V at 5 ns and is vb_at_cl where CL starts to rise, then holds.
     """
     names = measure.WAKE_COLUMNS
     cross = 5 + wake_to_cross
@@ -317,7 +318,8 @@ def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0, vvdd_full=8.0):
                "cl":    step(0, VDD, 6) + step(VDD, 0, 10),
                "exp":   [(0, VDD)],
                "dout":  [(0, 0)] + ([(cross - 0.2, 0), (cross + 0.2, VDD)] if correct else []),
-               "vvdd":  [(0, 0), (5, vvdd_at_wake), (vvdd_full, VDD)]}
+               "vvdd":  [(0, 0), (5, vvdd_at_wake), (vvdd_full, VDD)],
+               "vb":    [(0, 0), (5, 0), (6 - 0.025 + 0.1 * 0.05, vb_at_cl), (20, vb_at_cl)]}
     return write(path, names, signals, 20)
 
 
@@ -355,6 +357,16 @@ def test_wake_rail_rise_is_the_slowest_run(tmp_path, order):
     waits = [0, 1]
     result = measure.measure_wake([paths[i] for i in order], [waits[i] for i in order], VDD)
     assert result["vvdd_rise_ns"] == pytest.approx(0.95 * 4.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_wake_bias_step_is_against_the_longest_wait(tmp_path, order):
+    paths = [wake_file(tmp_path / "wait0.txt", correct=True, vvdd_at_wake=0.0, vb_at_cl=0.380),
+             wake_file(tmp_path / "wait7.txt", correct=True, vvdd_at_wake=0.0, vb_at_cl=0.395)]
+    waits = [0, 7]
+    result = measure.measure_wake([paths[i] for i in order], [waits[i] for i in order], VDD)
+    assert result["wait_cycles"] == 0
+    assert result["vb_step_mv"] == pytest.approx(15.0, abs=0.05)
 
 
 def test_wake_rail_that_never_rises_fails(tmp_path):
