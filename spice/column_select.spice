@@ -32,7 +32,7 @@ xrs   G    VB   VDDA VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as
 xrg   G    G    Y    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xry   YD   YD   Y    Y    sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58
 xrn   YD   YD   YF   VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
-xrf   YF   SLEEPB VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xrf   YF   SLEEPB VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ==============================================================
 * Replica cell and VB
@@ -43,7 +43,8 @@ xrf   YF   SLEEPB VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as
 * cascode at the bit-line level where the headroom allows; at 1.62 V the
 * cascode runs in triode and the drain sits one lvt diode below VDDA,
 * where the cell current no longer depends on its drain.
-xss   S    S    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=32   l=4    ad=9.28   as=9.28   pd=64.58 ps=64.58
+xsv   SV   SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xss   S    S    SV   VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58
 xsc   S    G    X    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xa1   X    SLEEPB A1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa2   A1   SLEEPB A2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,13 +57,12 @@ xa8   A7   SLEEPB RQ  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.12
 xrp   RQ   VDDA   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sensed current into an NMOS mirror
-xsm   SM   S     VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=27.2 l=4 ad=7.888 as=7.888 pd=54.98 ps=54.98
-xsw   M    SLEEP SM   VDDA sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd   M    M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc1  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc2  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc3  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc4  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsm   M    S     SV   VDDA sky130_fd_pr__pfet_01v8_lvt w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xmd   M    M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc2  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc3  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB diode, one load unit
 * The PMOS below it holds its drain near the loads' drain voltage at
@@ -71,8 +71,10 @@ xmc4  VB   M     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 p
 xrd1  VD   VB     VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrd2  VB   SLEEP  VD   VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VB to VSS in sleep
-* The diode then charges VB from below on waking, with its full VSG.
+* S and VB to VSS in sleep
+* The diodes then charge them from below on waking, with their full VSG,
+* where the replica current alone would take tens of nanoseconds.
+xsl   S  SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xvbo  VB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ==============================================================
@@ -107,7 +109,7 @@ xcf   CF   G    CP   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as
 xcfs  CF   ENB  VDDA VDDA sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xcy   CD   CD   CP   CP   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58
 xcn   CD   CD   CN   VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
-xcnf  CN   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xcnf  CN   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * clamp switches, both lines to CP
 xtan  BL  EN  CP VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
