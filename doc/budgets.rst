@@ -113,6 +113,61 @@ from 1.37 to 2.71 is twice what a tracking replica would give. The
 replica's drain sits at VB, which rises with the supply, while the bit
 line is set by the conveyor's gate voltages.
 
+The replica was then rebuilt so that it follows the cell over supply.
+A replica cell of eight of the cell's access devices in series draws an
+eighth of the cell current from a low-Vt PMOS diode, and an lvt NMOS
+cascode holds its drain at the level of a replica of the conveyor's P2
+and N2 stack, which also sets the bit-line clamp. At 1.62 V the cascode
+runs out of headroom and the drain sits about 0.3 V below the bit line,
+where the cell current no longer depends on it. The sensed current is
+mirrored through an NMOS pair into the VB diode, whose drain is held near
+the loads' drain voltage. The cell bench (schematic, 2026-12-25) gives
+the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell read current
+     - load current
+     - load over cell
+     - bit-line level
+   * - tt
+     - 19.8 uA
+     - 27.8 uA
+     - 1.41
+     - 0.802 V
+   * - ss_cold
+     - 17.6 uA
+     - 22.7 uA
+     - 1.29
+     - 1.063 V
+   * - ff_hot
+     - 17.6 uA
+     - 26.1 uA
+     - 1.49
+     - 0.569 V
+   * - sf_cold
+     - 23.0 uA
+     - 28.6 uA
+     - 1.24
+     - 1.058 V
+   * - fs_cold
+     - 18.7 uA
+     - 24.8 uA
+     - 1.33
+     - 0.847 V
+
+The ratio now holds between 1.2 and 1.5 at every corner, with about
+0.015 of margin at ff_hot and 0.04 at sf_cold. At ff_hot the lower load
+current lowers the bit line to 0.57 V, where the cell's access device is
+in triode, so the cell current falls to 17.6 uA there. The replica
+branches draw about 17 uA at tt for the whole read (reference 3.3 uA,
+replica cell 2.6 uA, mirror 2.3 uA, VB diode 9.0 uA), and the clamp about
+3 uA while CL is low. The replica start bench gives VB 205 mV below its
+settled value 2.5 ns after SLEEP falls at ss_cold and 168 mV at
+sf_cold (``doc/notes/replica_start.rst``).
+
 4 Offset
 ========
 

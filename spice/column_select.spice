@@ -43,7 +43,7 @@ xrf   YF   SLEEPB VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as
 * cascode at the bit-line level where the headroom allows; at 1.62 V the
 * cascode runs in triode and the drain sits one lvt diode below VDDA,
 * where the cell current no longer depends on its drain.
-xsv   SV   SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xsv   SV   SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xss   S    S    SV   VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58
 xsc   S    G    X    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xa1   X    SLEEPB A1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
