@@ -23,13 +23,15 @@ cdoutc doutc 0 5f
 xbl  xcbl.bl  vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xblb xcbl.blb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* opposing current at BL, against every read of 1
+* opposing current at BL while word 1 (holding 1) is read
 * ioffset is the worst-case offset, the mean plus six sigma: the rows
 * offset_mean (|mean| at most 1 uA) and offset_sigma (sigma at most
-* 1.5 uA) hold it within 10 uA at every corner. ileak is the leakage of
-* fifteen cells at ff_hot (cell bench, 0.05 nA), rounded up.
-iopp  xdut.bl 0 dc {ioffset + ileak}
-iopp2 xcbl.bl 0 dc {ioffset + ileak}
+* 1.5 uA) hold it within 10 uA at every corner. An offset draws no
+* current from an idle column, so ioffset follows WL1 and does not load
+* the clamp or starve the reads of 0. ileak is the leakage of fifteen
+* cells at ff_hot (cell bench, 0.05 nA), rounded up.
+bopp  xdut.bl 0 i = {ileak} + {ioffset} * max(0, min(1, v(wl1) / {vdd}))
+bopp2 xcbl.bl 0 i = {ileak} + {ioffset} * max(0, min(1, v(wl1) / {vdd}))
 .param ioffset = 10u
 .param ileak   = 0.1n
 
