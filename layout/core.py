@@ -35,6 +35,7 @@ MID       = 0.30    # diffusion between two gates
 HEAD      = 0.33    # poly head of a gate contact
 HEAD_GAP  = 0.20    # head to diffusion
 PITCH     = 0.48    # met1 track pitch
+TIGHT     = 0.40    # packed track pitch
 TRACK     = 0.26    # met1 track width
 RAIL      = 0.48    # met1 width of a tap rail
 GROUP_GAP   = 0.30  # diffusion to diffusion of one flavour
@@ -48,8 +49,9 @@ def snap(value):
 class Sheet:
     """One leaf cell: shapes, the nets of its routing shapes and its tracks."""
 
-    def __init__(self, name):
+    def __init__(self, name, reserve=None, draft=False):
         self.cell = gdstk.Cell(name)
+        self.draft = draft
         self.nets = {LI: [], MET1: [], MET2: [], POLY: []}
         self.tracks = {}
         self.diffs = {"n": [], "p": [], "ntap": [], "ptap": []}
@@ -60,6 +62,10 @@ class Sheet:
         self.used = {}
         self.columns = []
         self.rails = set()
+        self.reached = {}
+        self.straps = []
+        self.bands = {}
+        self.reserve = reserve or {}
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, y0, x1, y1 = map(snap, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -84,15 +90,25 @@ class Sheet:
     # Tracks, rails and links
     # ----------------------------------------------------------
 
-    def track(self, net, y, x0, x1):
+    def track(self, net, y, x0, x1, band=None):
         """A met1 track that may run from x0 to x1; it is drawn at the end over its contacts only."""
+        if net in self.reserve:
+            x0, x1 = max(x0, self.reserve[net][0]), min(x1, self.reserve[net][1])
         self.tracks.setdefault(net, []).append((snap(y), snap(x0), snap(x1)))
         self.used[(net, snap(y))] = []
+        if band is not None:
+            self.bands.setdefault(band, {})[net] = snap(y)
 
     def use(self, net, x, y):
         key = (net, snap(y))
         if key in self.used:
             self.used[key].append(x)
+            self.reached.setdefault(key, []).append(x)
+
+    def strap(self, net, x, start, y):
+        """Li from start up or down to a track at y, kept for the packing of the tracks."""
+        self.rect(LI, x - 0.085, min(start, y - 0.085), x + 0.085, max(start, y + 0.085), net)
+        self.straps.append((net, snap(x), snap(start)))
 
     def rail(self, net, y, x0, x1, kind, well=None):
         """Tap strip under a met1 rail: kind "ptap" on the substrate, "ntap" in a well."""
@@ -130,7 +146,8 @@ class Sheet:
             raise ValueError(f"{self.cell.name}: link of {net} at x = {x} meets {len(ys)} track")
         for y in ys:
             self.cut(VIA, x, y, 0.15)
-            self.use(net, x, y)
+            if (net, snap(y)) in self.used:
+                self.used[(net, snap(y))].append(x)
         self.rect(MET2, x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16, net)
         self.columns.append((x, min(ys), max(ys)))
 
@@ -159,7 +176,8 @@ class Sheet:
         """One diffusion with gates [(net, l)] between S/D nets (None: no contact).
 
         up: S/D contacts run up to their tracks in sd and gates down to theirs in gate;
-        otherwise the row is mirrored. Returns the right edge of the diffusion.
+        otherwise the row is mirrored. An S/D net with no track in sd but one in gate
+        crosses to the gate channel. Returns the right edge of the diffusion.
         """
         sign = 1 if up else -1
         base = yd if up else yd + w
@@ -167,23 +185,40 @@ class Sheet:
         def ry(dy):
             return base - sign * dy
 
+        def across(net):
+            return net is not None and net not in sd and net in gate
+
         # A lone gate shorter than its head spreads the head over the diffusion beside it,
         # so the gap to the next group grows to keep poly spacing between heads.
+        def joined(index, other):
+            return gates[index][0] == gates[other][0] and not across(nets[max(index, other)])
+
         def spread(index):
-            net, length = gates[index]
-            alone = all(gates[other][0] != net for other in (index - 1, index + 1) if 0 <= other < len(gates))
+            length = gates[index][1]
+            alone = not any(joined(index, other) for other in (index - 1, index + 1) if 0 <= other < len(gates))
             return max(0.0, (HEAD - length) / 2) if alone else 0.0
 
-        spans, cursor = [], x + END
+        # A contact crossing to the channel passes between two heads, so it keeps
+        # li spacing to the head contacts of the gates beside it.
+        clear = 2 * CUT
+
+        ends = [END, END]
+        if across(nets[0]):
+            ends[0] = max(END, clear - gates[0][1] / 2 + 0.145)
+        if across(nets[-1]):
+            ends[1] = max(END, clear - gates[-1][1] / 2 + 0.145)
+        spans, cursor = [], x + ends[0]
         for index, (net, length) in enumerate(gates):
             if index:
                 gap = MID
-                if gates[index - 1][0] != net:
+                if not joined(index, index - 1):
                     gap = max(MID, spread(index - 1) + spread(index) + 0.21)
+                if across(nets[index]):
+                    gap = max(gap, 2 * clear - min(length, gates[index - 1][1]))
                 cursor += snap(gap)
             spans.append((cursor, cursor + length))
             cursor += length
-        right = cursor + END
+        right = cursor + ends[1]
         diff = self.rect(DIFF, x, yd, right, yd + w)
         self.diffs[kind].append(diff)
         if lvt:
@@ -200,20 +235,16 @@ class Sheet:
                 continue
             for cy in lows:
                 self.cut(LICON, cx, cy)
-            ty = sd[net]
+            ty = gate[net] if across(net) else sd[net]
             bottom, top = lows[0] - CUT / 2 - 0.08, lows[-1] + CUT / 2 + 0.08
-            if up:
-                self.rect(LI, cx - 0.085, bottom, cx + 0.085, max(top, ty + 0.085), net)
-            else:
-                self.rect(LI, cx - 0.085, min(bottom, ty - 0.085), cx + 0.085, top, net)
-            if (net, snap(ty)) not in self.rails:
-                self.cut(MCON, cx, ty)
-                self.use(net, cx, ty)
+            self.rect(LI, cx - 0.085, bottom, cx + 0.085, top, net)
+            self.strap(net, cx, bottom if ty < bottom else top, ty)
+            self.drop(net, cx, ty)
 
         # gate groups, each with one poly head
         groups = []
-        for (net, _), span in zip(gates, spans):
-            if groups and groups[-1][0] == net:
+        for index, ((net, _), span) in enumerate(zip(gates, spans)):
+            if groups and groups[-1][0] == net and not across(nets[index]):
                 groups[-1][1].append(span)
             else:
                 groups.append((net, [span]))
@@ -230,10 +261,9 @@ class Sheet:
             self.cut(LICON, centre, cy)
             heads.append((centre, cy))
             self.heads.append((snap(centre), net, kind))
-            ty = gate[net]
-            self.rect(LI, centre - 0.085, cy, centre + 0.085, ty - sign * 0.085, net)
             self.rect(LI, centre - 0.085, cy - HEAD / 2, centre + 0.085, cy + HEAD / 2, net)
-            self.drop(net, centre, ty)
+            self.strap(net, centre, cy, gate[net])
+            self.drop(net, centre, gate[net])
         xs = [hx for hx, _ in heads]
         ys = [hy for _, hy in heads]
         self.rect(NPC, min(xs) - 0.185, min(ys) - 0.185, max(xs) + 0.185, max(ys) + 0.185)
@@ -271,7 +301,8 @@ class Sheet:
             x1 = max(r[2] for r in rects) + 0.2
             y1 = max(r[3] for r in rects) + 0.2
             self.rect(NWELL, x0, y0, x1, y1)
-        self.check()
+        if not self.draft:
+            self.check()
 
     def check(self):
         """Different nets too close on li, met1, met2 or poly: a slip in the tables."""
@@ -293,28 +324,127 @@ class Sheet:
             raise ValueError(f"{self.cell.name}:\n  " + "\n  ".join(problems[:20]))
 
 
-def bands(sheet, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD"):
-    """Tracks of a cell with an NMOS row under a PMOS row: {side: {net: y}} and the two diffusion edges.
+def ranks(plan, band, nets):
+    """Rows of a band from the bottom: a row each on the first pass, then as packed."""
+    if plan is None:
+        return {net: index for index, net in enumerate(nets)}
+    return {net: plan[band][net] for net in nets}
+
+
+def height(rows):
+    return max(rows.values()) + 1 if rows else 0
+
+
+def column(sheet, rows, y, x0, x1, band):
+    """Tracks of a band from y up, one a pitch: {net: y}."""
+    placed = {}
+    for net, rank in rows.items():
+        placed[net] = y + rank * TIGHT
+        sheet.track(net, placed[net], x0, x1, band)
+    return placed
+
+
+def bands(sheet, plan, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD"):
+    """Tracks of a cell with an NMOS row under a PMOS row: {side: {net: y}} and the rows' gate-side edges.
 
     S/D tracks start over their own diffusion, so short lists cost no height.
     """
+    low, mid, high = (ranks(plan, band, nets) for band, nets in
+                      (("low", nets_n), ("mid", nets_mid), ("high", nets_p)))
     rail_n = bottom + 0.3
-    n_top = max(rail_n + 0.5 + n_height, rail_n + 0.55 + 0.3 + (len(nets_n) - 1) * PITCH if nets_n else 0)
-    low = {net: n_top - 0.3 - index * PITCH for index, net in enumerate(nets_n)}
-    mid, y = {}, n_top + n_reach + 0.35
-    for net in nets_mid:
-        mid[net] = y
-        y += PITCH
-    yd_p = y - PITCH + 0.35 + p_reach
-    high = {net: yd_p + 0.3 + index * PITCH for index, net in enumerate(nets_p)}
+    n_top = max(rail_n + 0.5 + n_height, rail_n + 0.55 + 0.3 + (height(low) - 1) * TIGHT if low else 0)
+    low = column(sheet, low, n_top - 0.3 - (height(low) - 1) * TIGHT, x0, x1, "low")
+    y = n_top + n_reach + 0.35
+    mid = column(sheet, mid, y, x0, x1, "mid")
+    yd_p = y + (height(mid) - 1) * TIGHT + 0.35 + p_reach
+    high = column(sheet, high, yd_p + 0.3, x0, x1, "high")
     rail_p = max([ty + 0.55 for ty in high.values()] + [yd_p + p_height + 0.5])
-    for side in (low, mid, high):
-        for net, ty in side.items():
-            sheet.track(net, ty, x0, x1)
-    sheet.rail("VSS", rail_n, x0, x1, "ptap")
-    sheet.rail(well, rail_p, x0, x1, "ntap")
     low["VSS"], high[well] = rail_n, rail_p
-    return {"low": low, "mid": mid, "high": high}, n_top - n_height, yd_p, rail_p + 0.3
+    for net, y in (("VSS", rail_n), (well, rail_p)):
+        sheet.rails.add((net, snap(y)))
+    return {"low": low, "mid": mid, "high": high}, n_top, yd_p
+
+
+def rails(sheet, tracks, width, well="VDD"):
+    """Substrate and well rails across the finished rows."""
+    sheet.rail("VSS", tracks["low"]["VSS"], 0, width, "ptap")
+    sheet.rail(well, tracks["high"][well], 0, width, "ntap")
+
+
+def pack(sheet):
+    """Rows of every band, packed by the spans of their contacts: {band: {net: row}}.
+
+    Nets on one row keep met1 spacing. A strap that comes into the band from below
+    must end under any strap of another net that comes from above beside it, so the
+    rows follow those pairs; a net reaching more than one band keeps the span of all
+    its contacts, where its link column will be placed.
+    """
+    spans, count = {}, {}
+    for (net, _), xs in sheet.reached.items():
+        if xs:
+            count[net] = count.get(net, 0) + 1
+    plan = {}
+    for band, members in sheet.bands.items():
+        for net, y in members.items():
+            keys = [key for key in sheet.reached if key[0] == net] if count.get(net, 0) > 1 else [(net, y)]
+            xs = [x for key in keys for x in sheet.reached.get(key, [])]
+            spans[(band, net)] = (min(xs) - 0.3, max(xs) + 0.3) if xs else None
+        low, high = min(members.values()), max(members.values())
+        below = {net: [] for net in members}
+        above = {net: [] for net in members}
+        for net, x, start in sheet.straps:
+            if net in members and start < low - 1e-6:
+                below[net].append(x)
+            elif net in members and start > high + 1e-6:
+                above[net].append(x)
+        under = {net: set() for net in members}
+        for first in members:
+            for second in members:
+                if first != second and any(abs(a - b) < 2 * CUT - 1e-6 for a in below[first] for b in above[second]):
+                    under[second].add(first)
+        placed, rows, pending = {}, [], [net for net in members if spans[(band, net)]]
+        while pending:
+            ready = [net for net in pending if under[net] <= set(placed)]
+            if not ready:
+                raise ValueError(f"{sheet.cell.name}: straps of {pending} cross in band {band}")
+            net = ready[0]
+            left, right = spans[(band, net)]
+            rank = max([placed[other] + 1 for other in under[net]], default=0)
+            while rank < len(rows) and any(left < r + 0.14 and l < right + 0.14 for l, r in rows[rank]):
+                rank += 1
+            while len(rows) <= rank:
+                rows.append([])
+            rows[rank].append((left, right))
+            placed[net] = rank
+            pending.remove(net)
+        plan[band] = placed
+    reserve = {}
+    for (band, net), span in spans.items():
+        if span and count.get(net, 0) > 1:
+            reserve[net] = span
+    return plan, reserve
+
+
+def drawn(build, steps=40):
+    """A cell drawn twice: once to find where its contacts fall, then with its tracks packed.
+
+    The PMOS row is slid right in 50 nm steps until no two straps into a channel cross;
+    of those, the one with the fewest rows is kept.
+    """
+    best = None
+    for step in range(steps):
+        shift = snap(0.05 * step)
+        try:
+            plan, reserve = pack(build(None, {}, shift))
+        except ValueError:
+            continue
+        rows = sum(height(band) for band in plan.values())
+        if best is None or rows < best[0]:
+            best = (rows, shift, plan, reserve)
+    if best is None:
+        raise ValueError(f"{build.__name__}: straps cross at every shift of the PMOS row")
+    _, shift, plan, reserve = best
+    return build(plan, reserve, shift)
 
 
 def row(sheet, x, edge, up, groups, sd, gate, kind):
@@ -338,7 +468,26 @@ def row(sheet, x, edge, up, groups, sd, gate, kind):
     return x, spans
 
 
-def column(sheet, nets, y, x0, x1, step=PITCH):
+def columns(sheet, x, shift, plan, n_edge, p_edge, tracks, lvt=False):
+    """Columns of an NMOS row under a PMOS row, each column starting at one x: the right edge.
+
+    A column is (NMOS groups, PMOS groups) of (w, gates, S/D nets); the PMOS row is
+    slid right by shift.
+    """
+    right = x - GROUP_GAP
+    for n_groups, p_groups in plan:
+        start, ends = right + GROUP_GAP, []
+        if n_groups:
+            ends.append(row(sheet, start, n_edge, False, [group + (lvt, None) for group in n_groups],
+                            tracks["low"], tracks["mid"], "n")[0])
+        if p_groups:
+            ends.append(row(sheet, start + shift, p_edge, True, [group + (lvt, "VDD") for group in p_groups],
+                            tracks["high"], tracks["mid"], "p")[0])
+        right = max(ends)
+    return right
+
+
+def stacked(sheet, nets, y, x0, x1, step=PITCH):
     """Tracks from y, one a pitch (step < 0 goes down): {net: y}."""
     placed = {}
     for index, net in enumerate(nets):
@@ -355,30 +504,30 @@ def reach():
 # Header
 # --------------------------------------------------------------
 
-def header():
-    # device table: (x, w, gates, S/D nets)
-    p_rows = [(0.0, 1.0, [("SLEEP", 0.25)], ["SB", "VDD"]),
-              (1.3, 2.0, [("SB", 0.25)], ["GATE", "VDD"]),
-              (2.6, 5.0, [("GATE", 0.5)] * 6, ["VVDD", "VDD"] * 3 + ["VVDD"])]
-    n_rows = [(0.0, 0.5, [("SLEEP", 0.15)], ["SB", "VSS"]),
-              (1.3, 1.0, [("SB", 0.15)], ["GATE", "VSS"]),
-              (2.6, 4.0, [("VVDD", 4.0)], ["VSS", "VSS"])]
-    width = 8.35
+HEADER_FINGERS = 10     # xh: fingers of 3 um
 
-    sheet = Sheet("header")
-    tracks, yd_n, yd_p, height = bands(
-        sheet, 0, width, 0,
-        nets_n=["SB", "GATE"], nets_mid=["VVDD", "SLEEP", "SB", "GATE"], nets_p=["VVDD", "GATE", "SB"],
-        n_height=4.0, p_height=5.0, n_reach=reach(), p_reach=reach())
-    for x, w, gates, nets in n_rows:
-        sheet.fingers(x + 0.3, yd_n + 4.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
-    for x, w, gates, nets in p_rows:
-        sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
 
-    for net in ("SB", "GATE", "VVDD"):
-        sheet.link(net)
-    for net in ("SLEEP", "VVDD"):
-        sheet.label(net, tracks["mid"][net])
+def header(plan=None, reserve=None, shift=0.0):
+    p_groups = [(1.0, [("SLEEP", 0.25)], ["SB", "VDD"], False, "VDD"),
+                (2.0, [("SB", 0.25)], ["GATE", "VDD"], False, "VDD"),
+                (3.0, [("GATE", 0.5)] * HEADER_FINGERS,
+                 ["VVDD", "VDD"] * (HEADER_FINGERS // 2) + ["VVDD"], False, "VDD")]
+    n_groups = [(0.5, [("SLEEP", 0.15)], ["SB", "VSS"], False, None),
+                (1.0, [("SB", 0.15)], ["GATE", "VSS"], False, None),
+                (4.0, [("VVDD", 4.0)], ["VSS", "VSS"], False, None)]
+
+    sheet = Sheet("header", reserve, plan is None)
+    tracks, n_top, yd_p = bands(
+        sheet, plan, 0, 60, 0,
+        nets_n=[], nets_mid=["SLEEP", "SB", "GATE", "VVDD"], nets_p=["VVDD"],
+        n_height=4.0, p_height=3.0, n_reach=reach(), p_reach=reach())
+    right_n, _ = row(sheet, 0.3, n_top, False, n_groups, tracks["low"], tracks["mid"], "n")
+    right_p, _ = row(sheet, 0.3 + shift, yd_p, True, p_groups, tracks["high"], tracks["mid"], "p")
+    rails(sheet, tracks, max(right_n, right_p) + 0.3)
+
+    sheet.link("VVDD")
+    sheet.label("SLEEP", tracks["mid"]["SLEEP"])
+    sheet.label("VVDD", tracks["high"]["VVDD"])
     sheet.label("VDD", tracks["high"]["VDD"])
     sheet.label("VSS", tracks["low"]["VSS"])
     sheet.finish(wells={"VDD"})
@@ -389,38 +538,39 @@ def header():
 # Output latch
 # --------------------------------------------------------------
 
-def output_latch():
-    p_rows = [(0.0, 1.0, [("SEN", 0.25), ("OUT", 0.25)], ["SENB", "VDD", "OUTN"]),
-              (1.8, 1.0, [("OUTB", 0.25), ("D", 0.25)], ["OBN", "VDD", "DX"]),
-              (3.6, 3.0, [("OUTN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OUTN", 0.15)], ["D", "U1", "VDD", "U1", "D"]),
-              (6.3, 3.0, [("OBN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OBN", 0.15)], ["DB", "U0", "VDD", "U0", "DB"]),
-              (9.0, 0.42, [("D", 0.25), ("DB", 0.25)], ["DB", "VDD", "D"]),
-              (10.8, 3.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"])]
-    n_rows = [(0.0, 0.5, [("SEN", 0.15)], ["SENB", "VSS"]),
-              (1.1, 1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"]),
-              (3.6, 3.0, [("OUT", 0.15), ("SEN", 0.15), ("SEN", 0.15), ("OUTB", 0.15)], ["DB", None, "VSS", None, "D"]),
-              (6.3, 0.42, [("D", 0.5), ("DB", 0.5)], ["DB", "VSS", "D"]),
-              (8.5, 0.42, [("D", 0.15)], ["DX", "VSS"]),
-              (10.8, 2.0, [("DX", 0.15)], ["DOUT", "VSS"])]
-    width = 12.85
+OUTPUT_ORDER = ["driver", "d_side", "holding", "db_side", "inverters", "sen"]
 
-    sheet = Sheet("output_latch")
-    tracks, yd_n, yd_p, height = bands(
-        sheet, 0, width, 0,
-        nets_n=["SENB", "OUTN", "OBN", "DB", "D", "DX", "DOUT"],
-        nets_mid=["DX", "DB", "D", "OUTB", "OUT", "SEN", "SENB", "OBN", "OUTN"],
-        nets_p=["SENB", "OUTN", "OBN", "DX", "D", "DB", "DOUT", "U1", "U0"],
+
+def output_latch(plan=None, reserve=None, shift=0.0):
+    # D between the write-0 NMOS and the write-1 PMOS, DB between the other two
+    parts = {
+        "driver": ([(2.0, [("DX", 0.15)], ["DOUT", "VSS"]), (0.42, [("D", 0.15)], ["VSS", "DX"])],
+                   [(3.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"]), (1.0, [("D", 0.25)], ["VDD", "DX"])]),
+        "d_side": ([(3.0, [("SEN", 0.15), ("OUTB", 0.15)], ["VSS", None, "D"])],
+                   [(3.0, [("SENB", 0.25), ("OUTN", 0.15), ("OUTN", 0.15), ("SENB", 0.25)], ["VDD", "U1", "D", "U1", "VDD"])]),
+        "holding": ([(0.42, [("DB", 0.5), ("D", 0.5)], ["D", "VSS", "DB"])],
+                    [(0.42, [("DB", 0.25), ("D", 0.25)], ["D", "VDD", "DB"])]),
+        "db_side": ([(3.0, [("OUT", 0.15), ("SEN", 0.15)], ["DB", None, "VSS"])],
+                    [(3.0, [("SENB", 0.25), ("OBN", 0.15), ("OBN", 0.15), ("SENB", 0.25)], ["VDD", "U0", "DB", "U0", "VDD"])]),
+        "inverters": ([(1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"])],
+                      [(1.0, [("OUT", 0.25), ("OUTB", 0.25)], ["OUTN", "VDD", "OBN"])]),
+        "sen": ([(0.5, [("SEN", 0.15)], ["VSS", "SENB"])],
+                [(1.0, [("SEN", 0.25)], ["VDD", "SENB"])]),
+    }
+
+    sheet = Sheet("output_latch", reserve, plan is None)
+    tracks, n_top, yd_p = bands(
+        sheet, plan, 0, 60, 0,
+        nets_n=[], nets_mid=["SEN", "SENB", "OUT", "OUTN", "OUTB", "OBN", "D", "DB", "DX", "DOUT"],
+        nets_p=["U1", "U0"],
         n_height=3.0, p_height=3.0, n_reach=reach(), p_reach=reach())
-    for x, w, gates, nets in n_rows:
-        sheet.fingers(x + 0.3, yd_n + 3.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
-    for x, w, gates, nets in p_rows:
-        sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
+    order = [parts[name] for name in OUTPUT_ORDER]
+    right = columns(sheet, 0.3, shift, [([group for n, _ in order for group in n], [group for _, p in order for group in p])],
+                    n_top, yd_p, tracks)
+    rails(sheet, tracks, right + 0.3)
 
-    for net in ["SENB", "OUTN", "OBN", "D", "DB", "DX", "DOUT"]:
-        sheet.link(net)
-    for net in ("OUT", "OUTB", "SEN"):
+    for net in ("OUT", "OUTB", "SEN", "DOUT"):
         sheet.label(net, tracks["mid"][net])
-    sheet.label("DOUT", tracks["high"]["DOUT"])
     sheet.label("VDD", tracks["high"]["VDD"])
     sheet.label("VSS", tracks["low"]["VSS"])
     sheet.finish(wells={"VDD"})
@@ -539,13 +689,13 @@ def conveyor():
     # vertical plan
     rail_n = 0.3
     y_n = 0.8
-    low = column(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
+    low = stacked(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
     low["VSS"] = rail_n
     n_top = y_n + sink_w
-    mid_n = column(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach() + 0.35, 0, width)
-    mid_p = column(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
+    mid_n = stacked(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach() + 0.35, 0, width)
+    mid_p = stacked(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
     y_p = mid_p["SLB"] + 0.35 + reach()
-    high = column(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
+    high = stacked(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
     rail_p = y_p + pair_w + 0.5
     for net in ("RBL", "RBLB", "VDD"):
         high[net] = rail_p
@@ -601,6 +751,7 @@ def conveyor():
     return sheet
 
 
+PACKED = {"current_latch", "header", "output_latch"}
 CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
 
 
@@ -608,7 +759,7 @@ def main(names):
     out = Path(__file__).resolve().parent.parent / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
     for name in names or CELLS:
-        sheet = CELLS[name]()
+        sheet = drawn(CELLS[name]) if name in PACKED else CELLS[name]()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(sheet.cell)
         library.write_gds(out / f"{name}.gds")
