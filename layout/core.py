@@ -108,7 +108,7 @@ class Sheet:
     def strap(self, net, x, start, y):
         """Li from start up or down to a track at y, kept for the packing of the tracks."""
         self.rect(LI, x - 0.085, min(start, y - 0.085), x + 0.085, max(start, y + 0.085), net)
-        self.straps.append((net, snap(x), snap(start)))
+        self.straps.append((net, snap(x), snap(start), snap(y)))
 
     def rail(self, net, y, x0, x1, kind, well=None):
         """Tap strip under a met1 rail: kind "ptap" on the substrate, "ntap" in a well."""
@@ -246,12 +246,22 @@ class Sheet:
         for index, ((net, _), span) in enumerate(zip(gates, spans)):
             if groups and groups[-1][0] == net and not across(nets[index]):
                 groups[-1][1].append(span)
+                groups[-1][2].append(index)
             else:
-                groups.append((net, [span]))
+                groups.append((net, [span], [index]))
         heads = []
-        for net, group in groups:
+        for net, group, members in groups:
             far = HEAD_GAP + HEAD
             centre = (group[0][0] + group[-1][1]) / 2
+
+            # A lone end gate beside a crossing drain takes its head out over the end
+            # of the diffusion, away from the drain's strap, to cut their coupling.
+            if len(members) == 1 and len(gates) > 1:
+                index = members[0]
+                if index == 0 and across(nets[1]) and not across(nets[0]):
+                    centre -= max(0.0, min(0.3, centre - x - 0.2))
+                elif index == len(gates) - 1 and across(nets[index]) and not across(nets[index + 1]):
+                    centre += max(0.0, min(0.3, right - centre - 0.2))
             left = min(group[0][0], centre - HEAD / 2)
             right_edge = max(group[-1][1], centre + HEAD / 2)
             self.rect(POLY, left, ry(far - HEAD), right_edge, ry(far), net)
@@ -262,8 +272,18 @@ class Sheet:
             heads.append((centre, cy))
             self.heads.append((snap(centre), net, kind))
             self.rect(LI, centre - 0.085, cy - HEAD / 2, centre + 0.085, cy + HEAD / 2, net)
-            self.strap(net, centre, cy, gate[net])
-            self.drop(net, centre, gate[net])
+            if net in gate:
+                self.strap(net, centre, cy, gate[net])
+                self.drop(net, centre, gate[net])
+                continue
+
+            # a dummy's gate ties to its own source beside it
+            side = members[0] if nets[members[0]] == net else members[-1] + 1
+            if nets[side] != net:
+                raise ValueError(f"{self.cell.name}: gate {net} has no track and no contact beside it")
+            cx = centres[side]
+            self.rect(LI, cx - 0.085, min(cy, lows[0]), cx + 0.085, max(cy, lows[-1]), net)
+            self.rect(LI, min(cx, centre) - 0.085, cy - 0.085, max(cx, centre) + 0.085, cy + 0.085, net)
         xs = [hx for hx, _ in heads]
         ys = [hy for _, hy in heads]
         self.rect(NPC, min(xs) - 0.185, min(ys) - 0.185, max(xs) + 0.185, max(ys) + 0.185)
@@ -392,10 +412,12 @@ def pack(sheet):
         low, high = min(members.values()), max(members.values())
         below = {net: [] for net in members}
         above = {net: [] for net in members}
-        for net, x, start in sheet.straps:
-            if net in members and start < low - 1e-6:
+        for net, x, start, end in sheet.straps:
+            if members.get(net) != end:
+                continue
+            if start < low - 1e-6:
                 below[net].append(x)
-            elif net in members and start > high + 1e-6:
+            elif start > high + 1e-6:
                 above[net].append(x)
         under = {net: set() for net in members}
         for first in members:
@@ -597,76 +619,103 @@ def common_centroid(pattern, unit, drains, gates, source):
     return nets, fingers
 
 
-def current_latch():
-    L = 0.35
-    mirror_w, mirror_unit, mirror_pattern = 5.0, 4, "ABBAABBA"   # xma, xmb: 8 fingers of 5 um
-    cross_n_w = 4.0                                             # xna, xnb: 4 fingers of 4 um
-    separation_w = 4.0                                          # xsa, xsb: 2 fingers of 4 um
-    p_w = 2.0                                                   # xpa, xpb, xoap, xobp, xs2p: 2 um fingers
-    width = 22.95
+LATCH = {
+    "l":            0.35,
+    "mirror_w":     5.0,         # xma, xmb: 16 fingers each
+    "mirror_unit":  4,
+    "mirror_order": "ABBAABBA",
+    "cross_n_w":    4.0,         # xna, xnb: 4 fingers each
+    "cross_n_unit": 2,
+    "separation_w": 4.0,         # xsa, xsb: 2 fingers each
+    "cross_p_w":    2.0,         # xpa, xpb: 4 fingers each
+    "output_p_w":   2.0,         # xoap, xobp: 2 fingers each
+}
 
-    sheet = Sheet("current_latch")
+
+def current_latch(plan=None, reserve=None, shift=0.0):
+    size = LATCH
+    L = size["l"]
+    sheet = Sheet("current_latch", reserve, plan is None)
 
     # vertical plan
     rail_n = 0.3
     y_mirror = 0.8
-    t0 = {}
-    mirror_top = y_mirror + mirror_w
+    mirror_top = y_mirror + size["mirror_w"]
+    drains = column(sheet, ranks(plan, "drains", ["XA", "XB"]), y_mirror + 0.3, 0, 80, "drains")
+    inputs = column(sheet, ranks(plan, "inputs", ["DL", "DLB"]), mirror_top + reach() + 0.35, 0, 80, "inputs")
     # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
-    # substrate rail runs between the two rows' gate tracks.
-    t1 = column(sheet, ["DL", "DLB"], mirror_top + reach() + 0.35, 0, width)
-    t1["VSS"] = t1["DLB"] + 0.55
-    sheet.rail("VSS", t1["VSS"], 0, width, "ptap")
-    t1.update(column(sheet, ["SENI", "A", "AB", "SEN", "SENB"], t1["VSS"] + 0.55, 0, width))
-    y_n2 = t1["SENB"] + 0.35 + reach()
-    t2_n = column(sheet, ["VSS", "XA", "XB", "YA", "YB", "A", "AB", "OUT", "OUTB", "SENB", "SENI"],
-                  y_n2 + 0.3, 0, width)
-    y_p3 = max(t2_n.values()) + PITCH + 7 * PITCH - (p_w - 0.3)
-    t2_p = column(sheet, ["VVDD", "A", "AB", "OUT", "OUTB", "SENB", "SENI", "VDD"], y_p3 + p_w - 0.3, 0, width, -PITCH)
-    t3 = column(sheet, ["A", "AB", "SENI", "SENB", "SEN"], y_p3 + p_w + reach() + 0.35, 0, width)
-    rail_p = t3["SEN"] + 0.55
-    sheet.rail("VSS", rail_n, 0, width, "ptap")
-    sheet.rail("VDD", rail_p, 0, width, "ntap")
-    t0 = column(sheet, ["XA", "XB"], y_mirror + 0.3, 0, width)
-    t0["VSS"] = rail_n
+    # substrate rail runs between the mirror's gates and that row.
+    rail_mid = max(inputs.values()) + 0.55
+    sources = ranks(plan, "sources", ["XA", "XB", "YA", "YB"])
+    n_height = max(size["cross_n_w"], size["separation_w"])
+    n_top = max(rail_mid + 0.5 + n_height, rail_mid + 0.55 + (height(sources) - 1) * TIGHT + 0.3)
+    sources = column(sheet, sources, rail_mid + 0.55, 0, 80, "sources")
+    latch = ranks(plan, "latch", ["OUT", "OUTB", "A", "AB", "SENI", "SENB", "SEN"])
+    latch = column(sheet, latch, n_top + reach() + 0.35, 0, 80, "latch")
+    yd_p = max(latch.values()) + 0.35 + reach()
+    p_height = max(size["cross_p_w"], size["output_p_w"])
+    supply = column(sheet, ranks(plan, "supply", ["VVDD"]), yd_p + 0.3, 0, 80, "supply")
+    rail_p = max(max(supply.values()) + 0.55, yd_p + p_height + 0.5)
+    for net, y in (("VSS", rail_n), ("VSS", rail_mid), ("VDD", rail_p)):
+        sheet.rails.add((net, snap(y)))
+    drains["VSS"] = rail_n
+    inputs["VSS"] = sources["VSS"] = rail_mid
+    supply["VDD"] = rail_p
 
     # mirror copies, common centroid on one diffusion
-    nets, gates = common_centroid(mirror_pattern, mirror_unit, {"A": "XA", "B": "XB"}, {"A": "DL", "B": "DLB"}, "VSS")
-    row(sheet, 0.2, mirror_top, False, [(mirror_w, [(g, L) for g, _ in gates], nets, True, None)],
-        t0, t1, "n")
+    nets, gates = common_centroid(size["mirror_order"], size["mirror_unit"],
+                                  {"A": "XA", "B": "XB"}, {"A": "DL", "B": "DLB"}, "VSS")
+    right_mirror, _ = row(sheet, 0.2, mirror_top, False,
+                          [(size["mirror_w"], [(g, L) for g, _ in gates], nets, True, None)], drains, inputs, "n")
 
-    # separation, cross-coupled NMOS (ABBA, sources apart), outputs, SEN buffer
-    dummy = (cross_n_w, [("VSS", L)], ["VSS", "VSS"], True, None)
-    unit_a = (cross_n_w, [("AB", L)] * 2, ["YA", "A", "YA"], True, None)
-    unit_bb = (cross_n_w, [("A", L)] * 4, ["YB", "AB", "YB", "AB", "YB"], True, None)
-    groups = [
-        (separation_w, [("SENI", L)] * 2, ["XA", "YA", "XA"], True, None),
-        dummy, unit_a, unit_bb, unit_a, dummy,
-        (separation_w, [("SENI", L)] * 2, ["XB", "YB", "XB"], True, None),
-        (2.0, [("A", L), ("AB", L)], ["OUT", "VSS", "OUTB"], True, None),
-        (1.0, [("SEN", 0.15), ("SENB", 0.15), ("SENB", 0.15)], ["SENB", "VSS", "SENI", "VSS"], False, None),
-    ]
-    row(sheet, 0.2, y_n2, True, groups, t2_n, t1, "n")
+    # separation, cross-coupled NMOS in ABBA islands, outputs, SEN buffer
+    # Drains of the pair sit between split heads, so A and AB cross to the gate channel.
+    def island(drain, source, gate):
+        unit = size["cross_n_unit"]
+        return (size["cross_n_w"], [(gate, L)] * unit, [source if index % 2 == 0 else drain for index in range(unit + 1)],
+                True, None)
 
-    # cross-coupled PMOS (ABBA), outputs, precharge, SEN buffer
-    groups = [
-        (p_w, [("AB", L)] * 2 + [("A", L)] * 4 + [("AB", L)] * 2,
-         ["VVDD", "A", "VVDD", "AB", "VVDD", "AB", "VVDD", "A", "VVDD"], True, "VDD"),
-        (p_w, [("A", L)] * 2, ["OUT", "VVDD", "OUT"], True, "VDD"),
-        (p_w, [("AB", L)] * 2, ["OUTB", "VVDD", "OUTB"], True, "VDD"),
-        (1.0, [("SENI", L)] * 3, ["A", "VVDD", "AB", "A"], True, "VDD"),
-        (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
-        (p_w, [("SENB", 0.25)] * 2, ["SENI", "VDD", "SENI"], False, "VDD"),
-    ]
-    row(sheet, 0.2, y_p3 + p_w, False, groups, t2_p, t3, "p")
+    dummy = (size["cross_n_w"], [("VSS", L)], ["VSS", "VSS"], True, None)
+    pair_n = {"A": island("A", "YA", "AB"), "B": island("AB", "YB", "A")}
+    # separation next to the SEN buffer, so SENI stays short
+    groups = ([dummy] + [pair_n[letter] for letter in "ABBA"] + [dummy]
+              + [(2.0, [("A", L), ("AB", L)], ["OUT", "VSS", "OUTB"], True, None),
+                 (size["separation_w"], [("SENI", L)] * 2, ["XA", "YA", "XA"], True, None),
+                 (size["separation_w"], [("SENI", L)] * 2, ["XB", "YB", "XB"], True, None),
+                 (1.0, [("SEN", 0.15), ("SENB", 0.15), ("SENB", 0.15)], ["SENB", "VSS", "SENI", "VSS"], False, None)])
+    right_n, spans = row(sheet, 0.2, n_top, False, groups, sources, latch, "n")
 
-    for net in ["A", "AB", "SENI", "OUT", "OUTB", "XA", "XB", "SENB", "SEN", "VSS", "VDD"]:
-        sheet.link(net)
-    for net in ("DL", "DLB", "SEN"):
-        sheet.label(net, t1[net])
-    for net in ("OUT", "OUTB"):
-        sheet.label(net, t2_n[net])
-    sheet.label("VVDD", t2_p["VVDD"])
+    # precharge, cross-coupled PMOS, outputs, SEN buffer
+    # The PMOS pair repeats the NMOS islands right above them, so the straps of A and
+    # AB from the two rows meet on one line and never cross; the rest of the row slides.
+    def island_p(drain, gate):
+        unit = int(round(size["cross_n_unit"] * size["cross_n_w"] / size["cross_p_w"] / 2))
+        return (size["cross_p_w"], [(gate, L)] * unit,
+                ["VVDD" if index % 2 == 0 else drain for index in range(unit + 1)], True, "VDD")
+
+    pair_p = {"A": island_p("A", "AB"), "B": island_p("AB", "A")}
+    right = [(size["output_p_w"], [("A", L)] * 2, ["OUT", "VVDD", "OUT"], True, "VDD"),
+             (size["output_p_w"], [("AB", L)] * 2, ["OUTB", "VVDD", "OUTB"], True, "VDD"),
+             (1.0, [("SENI", L)] * 2, ["A", "VVDD", "AB"], True, "VDD"),
+             (1.0, [("SENI", L)], ["A", "AB"], True, "VDD"),
+             (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
+             (2.0, [("SENB", 0.25)] * 2, ["SENI", "VDD", "SENI"], False, "VDD")]
+    edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
+    right_p, _ = row(sheet, edge + GROUP_GAP + shift, yd_p, True, right, supply, latch, "p")
+
+    width = max(right_mirror, right_n, right_p) + 0.2
+    sheet.rail("VSS", rail_n, 0, width, "ptap")
+    sheet.rail("VSS", rail_mid, 0, width, "ptap")
+    sheet.rail("VDD", rail_p, 0, width, "ntap")
+
+    sheet.link("XA")
+    sheet.link("XB")
+    sheet.link("VSS", width - 0.5)
+    for net in ("DL", "DLB"):
+        sheet.label(net, inputs[net])
+    for net in ("SEN", "OUT", "OUTB"):
+        sheet.label(net, latch[net])
+    sheet.label("VVDD", supply["VVDD"])
     sheet.label("VDD", rail_p)
     sheet.label("VSS", rail_n)
     sheet.finish(wells={"VDD"})
