@@ -22,6 +22,8 @@ MET2  = (69, 20)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
 NPC   = (95, 20)
+POLY_RESISTOR = (66, 13)
+RPM   = (86, 20)
 LVTN  = (125, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5)}
 
@@ -520,6 +522,67 @@ def stacked(sheet, nets, y, x0, x1, step=PITCH):
 
 def reach():
     return HEAD_GAP + HEAD
+
+
+# --------------------------------------------------------------
+# Poly resistors
+# --------------------------------------------------------------
+
+# width, licon slots and mcon columns across the body, half width of the head metal
+RESISTORS = {
+    "sky130_fd_pr__res_high_po_0p35": (0.35, [0.0],            [0.0],                      0.125),
+    "sky130_fd_pr__res_high_po_0p69": (0.69, [0.0],            [-0.18, 0.18],              0.295),
+    "sky130_fd_pr__res_high_po_1p41": (1.41, [-0.355, 0.355],  [-0.54, -0.18, 0.18, 0.54], 0.655),
+}
+RESISTOR_HEAD = 2.08    # poly past each end of the body
+RESISTOR_SLOT = 2.0     # licon slot along the head
+
+# Magic reads the body as l less 0.16 um under the head contacts and holds that to
+# 0.35 um (P+ poly.1a), so the kit's own l = 0.5 fails there; l starts at 0.51.
+RESISTOR_MIN_L = 0.51
+
+
+def resistor(sheet, model, x, y, l, ends, along="y"):
+    """A kit high-value poly resistor centred on (x, y), body of length l along x or y.
+
+    ends names the nets of the low and high heads (r0, r1). Returns the centres of the
+    two heads' met1, low end first. The substrate under it is the third terminal.
+    """
+    w, slots, columns, metal = RESISTORS[model]
+    if l < RESISTOR_MIN_L - 1e-9:
+        raise ValueError(f"{sheet.cell.name}: {model} at l = {l} fails Magic's P+ poly.1a")
+    reach_end = l / 2 + RESISTOR_HEAD
+
+    def box(layer, u0, v0, u1, v1, net=None):
+        if along == "y":
+            sheet.rect(layer, x + v0, y + u0, x + v1, y + u1, net)
+        else:
+            sheet.rect(layer, x + u0, y + v0, x + u1, y + v1, net)
+
+    box(POLY, -reach_end, -w / 2, reach_end, w / 2)
+    box(POLY_RESISTOR, -l / 2, -w / 2, l / 2, w / 2)
+    box(PSDM, -reach_end - 0.11, -w / 2 - 0.11, reach_end + 0.11, w / 2 + 0.11)
+    box(NPC, -reach_end - 0.095, -w / 2 - 0.095, reach_end + 0.095, w / 2 + 0.095)
+    box(RPM, -reach_end - 0.2, -max(0.635, w / 2 + 0.2), reach_end + 0.2, max(0.635, w / 2 + 0.2))
+    heads = []
+    for sign, net in zip((-1, 1), ends):
+        def span(a, b):
+            return (sign * a, sign * b) if sign > 0 else (sign * b, sign * a)
+
+        low, high = span(l / 2, l / 2 + RESISTOR_SLOT)
+        for offset in slots:
+            box(LICON, low, offset - 0.095, high, offset + 0.095)
+        low, high = span(l / 2 - 0.08, reach_end)
+        box(LI, low, -w / 2, high, w / 2, net)
+        for row_index in range(6):
+            centre = sign * (l / 2 + 0.095 + row_index * 0.36)
+            for offset in columns:
+                box(MCON, centre - 0.085, offset - 0.085, centre + 0.085, offset + 0.085)
+        low, high = span(l / 2 - 0.055, l / 2 + 2.05)
+        box(MET1, low, -metal, high, metal, net)
+        middle = sign * (l / 2 + 1.0)
+        heads.append((x, y + middle) if along == "y" else (x + middle, y))
+    return heads
 
 
 # --------------------------------------------------------------
