@@ -492,25 +492,6 @@ def row(sheet, x, edge, up, groups, sd, gate, kind):
     return x, spans
 
 
-def columns(sheet, x, shift, plan, n_edge, p_edge, tracks, lvt=False):
-    """Columns of an NMOS row under a PMOS row, each column starting at one x: the right edge.
-
-    A column is (NMOS groups, PMOS groups) of (w, gates, S/D nets); the PMOS row is
-    slid right by shift.
-    """
-    right = x - GROUP_GAP
-    for n_groups, p_groups in plan:
-        start, ends = right + GROUP_GAP, []
-        if n_groups:
-            ends.append(row(sheet, start, n_edge, False, [group + (lvt, None) for group in n_groups],
-                            tracks["low"], tracks["mid"], "n")[0])
-        if p_groups:
-            ends.append(row(sheet, start + shift, p_edge, True, [group + (lvt, "VDD") for group in p_groups],
-                            tracks["high"], tracks["mid"], "p")[0])
-        right = max(ends)
-    return right
-
-
 def stacked(sheet, nets, y, x0, x1, step=PITCH):
     """Tracks from y, one a pitch (step < 0 goes down): {net: y}."""
     placed = {}
@@ -623,11 +604,8 @@ def header(plan=None, reserve=None, shift=0.0):
 # Output latch
 # --------------------------------------------------------------
 
-OUTPUT_ORDER = ["driver", "d_side", "holding", "db_side", "inverters", "sen"]
-
-
 def output_latch(plan=None, reserve=None, shift=0.0):
-    # D between the write-0 NMOS and the write-1 PMOS, DB between the other two
+    # left to right; D between the write-0 NMOS and the write-1 PMOS, DB between the other two
     parts = {
         "driver": ([(2.0, [("DX", 0.15)], ["DOUT", "VSS"]), (0.42, [("D", 0.15)], ["VSS", "DX"])],
                    [(3.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"]), (1.0, [("D", 0.25)], ["VDD", "DX"])]),
@@ -649,10 +627,11 @@ def output_latch(plan=None, reserve=None, shift=0.0):
         nets_n=[], nets_mid=["SEN", "SENB", "OUT", "OUTN", "OUTB", "OBN", "D", "DB", "DX", "DOUT"],
         nets_p=["U1", "U0"],
         n_height=3.0, p_height=3.0, n_reach=reach(), p_reach=reach())
-    order = [parts[name] for name in OUTPUT_ORDER]
-    right = columns(sheet, 0.3, shift, [([group for n, _ in order for group in n], [group for _, p in order for group in p])],
-                    n_top, yd_p, tracks)
-    rails(sheet, tracks, right + 0.3)
+    n_groups = [group + (False, None) for n, _ in parts.values() for group in n]
+    p_groups = [group + (False, "VDD") for _, p in parts.values() for group in p]
+    right_n, _ = row(sheet, 0.3, n_top, False, n_groups, tracks["low"], tracks["mid"], "n")
+    right_p, _ = row(sheet, 0.3 + shift, yd_p, True, p_groups, tracks["high"], tracks["mid"], "p")
+    rails(sheet, tracks, max(right_n, right_p) + 0.3)
 
     for net in ("OUT", "OUTB", "SEN", "DOUT"):
         sheet.label(net, tracks["mid"][net])
