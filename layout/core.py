@@ -22,6 +22,8 @@ MET2  = (69, 20)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
 NPC   = (95, 20)
+POLY_RESISTOR = (66, 13)
+RPM   = (86, 20)
 LVTN  = (125, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5)}
 
@@ -35,6 +37,7 @@ MID       = 0.30    # diffusion between two gates
 HEAD      = 0.33    # poly head of a gate contact
 HEAD_GAP  = 0.20    # head to diffusion
 PITCH     = 0.48    # met1 track pitch
+TIGHT     = 0.40    # packed track pitch
 TRACK     = 0.26    # met1 track width
 RAIL      = 0.48    # met1 width of a tap rail
 GROUP_GAP   = 0.30  # diffusion to diffusion of one flavour
@@ -48,8 +51,9 @@ def snap(value):
 class Sheet:
     """One leaf cell: shapes, the nets of its routing shapes and its tracks."""
 
-    def __init__(self, name):
+    def __init__(self, name, reserve=None, draft=False):
         self.cell = gdstk.Cell(name)
+        self.draft = draft
         self.nets = {LI: [], MET1: [], MET2: [], POLY: []}
         self.tracks = {}
         self.diffs = {"n": [], "p": [], "ntap": [], "ptap": []}
@@ -60,6 +64,10 @@ class Sheet:
         self.used = {}
         self.columns = []
         self.rails = set()
+        self.reached = {}
+        self.straps = []
+        self.bands = {}
+        self.reserve = reserve or {}
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, y0, x1, y1 = map(snap, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -84,15 +92,25 @@ class Sheet:
     # Tracks, rails and links
     # ----------------------------------------------------------
 
-    def track(self, net, y, x0, x1):
+    def track(self, net, y, x0, x1, band=None):
         """A met1 track that may run from x0 to x1; it is drawn at the end over its contacts only."""
+        if net in self.reserve:
+            x0, x1 = max(x0, self.reserve[net][0]), min(x1, self.reserve[net][1])
         self.tracks.setdefault(net, []).append((snap(y), snap(x0), snap(x1)))
         self.used[(net, snap(y))] = []
+        if band is not None:
+            self.bands.setdefault(band, {})[net] = snap(y)
 
     def use(self, net, x, y):
         key = (net, snap(y))
         if key in self.used:
             self.used[key].append(x)
+            self.reached.setdefault(key, []).append(x)
+
+    def strap(self, net, x, start, y):
+        """Li from start up or down to a track at y, kept for the packing of the tracks."""
+        self.rect(LI, x - 0.085, min(start, y - 0.085), x + 0.085, max(start, y + 0.085), net)
+        self.straps.append((net, snap(x), snap(start), snap(y)))
 
     def rail(self, net, y, x0, x1, kind, well=None):
         """Tap strip under a met1 rail: kind "ptap" on the substrate, "ntap" in a well."""
@@ -130,7 +148,8 @@ class Sheet:
             raise ValueError(f"{self.cell.name}: link of {net} at x = {x} meets {len(ys)} track")
         for y in ys:
             self.cut(VIA, x, y, 0.15)
-            self.use(net, x, y)
+            if (net, snap(y)) in self.used:
+                self.used[(net, snap(y))].append(x)
         self.rect(MET2, x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16, net)
         self.columns.append((x, min(ys), max(ys)))
 
@@ -159,7 +178,8 @@ class Sheet:
         """One diffusion with gates [(net, l)] between S/D nets (None: no contact).
 
         up: S/D contacts run up to their tracks in sd and gates down to theirs in gate;
-        otherwise the row is mirrored. Returns the right edge of the diffusion.
+        otherwise the row is mirrored. An S/D net with no track in sd but one in gate
+        crosses to the gate channel. Returns the right edge of the diffusion.
         """
         sign = 1 if up else -1
         base = yd if up else yd + w
@@ -167,23 +187,40 @@ class Sheet:
         def ry(dy):
             return base - sign * dy
 
+        def across(net):
+            return net is not None and net not in sd and net in gate
+
         # A lone gate shorter than its head spreads the head over the diffusion beside it,
         # so the gap to the next group grows to keep poly spacing between heads.
+        def joined(index, other):
+            return gates[index][0] == gates[other][0] and not across(nets[max(index, other)])
+
         def spread(index):
-            net, length = gates[index]
-            alone = all(gates[other][0] != net for other in (index - 1, index + 1) if 0 <= other < len(gates))
+            length = gates[index][1]
+            alone = not any(joined(index, other) for other in (index - 1, index + 1) if 0 <= other < len(gates))
             return max(0.0, (HEAD - length) / 2) if alone else 0.0
 
-        spans, cursor = [], x + END
+        # A contact crossing to the channel passes between two heads, so it keeps
+        # li spacing to the head contacts of the gates beside it.
+        clear = 2 * CUT
+
+        ends = [END, END]
+        if across(nets[0]):
+            ends[0] = max(END, clear - gates[0][1] / 2 + 0.145)
+        if across(nets[-1]):
+            ends[1] = max(END, clear - gates[-1][1] / 2 + 0.145)
+        spans, cursor = [], x + ends[0]
         for index, (net, length) in enumerate(gates):
             if index:
                 gap = MID
-                if gates[index - 1][0] != net:
+                if not joined(index, index - 1):
                     gap = max(MID, spread(index - 1) + spread(index) + 0.21)
+                if across(nets[index]):
+                    gap = max(gap, 2 * clear - min(length, gates[index - 1][1]))
                 cursor += snap(gap)
             spans.append((cursor, cursor + length))
             cursor += length
-        right = cursor + END
+        right = cursor + ends[1]
         diff = self.rect(DIFF, x, yd, right, yd + w)
         self.diffs[kind].append(diff)
         if lvt:
@@ -200,27 +237,33 @@ class Sheet:
                 continue
             for cy in lows:
                 self.cut(LICON, cx, cy)
-            ty = sd[net]
+            ty = gate[net] if across(net) else sd[net]
             bottom, top = lows[0] - CUT / 2 - 0.08, lows[-1] + CUT / 2 + 0.08
-            if up:
-                self.rect(LI, cx - 0.085, bottom, cx + 0.085, max(top, ty + 0.085), net)
-            else:
-                self.rect(LI, cx - 0.085, min(bottom, ty - 0.085), cx + 0.085, top, net)
-            if (net, snap(ty)) not in self.rails:
-                self.cut(MCON, cx, ty)
-                self.use(net, cx, ty)
+            self.rect(LI, cx - 0.085, bottom, cx + 0.085, top, net)
+            self.strap(net, cx, bottom if ty < bottom else top, ty)
+            self.drop(net, cx, ty)
 
         # gate groups, each with one poly head
         groups = []
-        for (net, _), span in zip(gates, spans):
-            if groups and groups[-1][0] == net:
+        for index, ((net, _), span) in enumerate(zip(gates, spans)):
+            if groups and groups[-1][0] == net and not across(nets[index]):
                 groups[-1][1].append(span)
+                groups[-1][2].append(index)
             else:
-                groups.append((net, [span]))
+                groups.append((net, [span], [index]))
         heads = []
-        for net, group in groups:
+        for net, group, members in groups:
             far = HEAD_GAP + HEAD
             centre = (group[0][0] + group[-1][1]) / 2
+
+            # A lone end gate beside a crossing drain takes its head out over the end
+            # of the diffusion, away from the drain's strap, to cut their coupling.
+            if len(members) == 1 and len(gates) > 1:
+                index = members[0]
+                if index == 0 and across(nets[1]) and not across(nets[0]):
+                    centre -= max(0.0, min(0.3, centre - x - 0.2))
+                elif index == len(gates) - 1 and across(nets[index]) and not across(nets[index + 1]):
+                    centre += max(0.0, min(0.3, right - centre - 0.2))
             left = min(group[0][0], centre - HEAD / 2)
             right_edge = max(group[-1][1], centre + HEAD / 2)
             self.rect(POLY, left, ry(far - HEAD), right_edge, ry(far), net)
@@ -230,10 +273,19 @@ class Sheet:
             self.cut(LICON, centre, cy)
             heads.append((centre, cy))
             self.heads.append((snap(centre), net, kind))
-            ty = gate[net]
-            self.rect(LI, centre - 0.085, cy, centre + 0.085, ty - sign * 0.085, net)
             self.rect(LI, centre - 0.085, cy - HEAD / 2, centre + 0.085, cy + HEAD / 2, net)
-            self.drop(net, centre, ty)
+            if net in gate:
+                self.strap(net, centre, cy, gate[net])
+                self.drop(net, centre, gate[net])
+                continue
+
+            # a dummy's gate ties to its own source beside it
+            side = members[0] if nets[members[0]] == net else members[-1] + 1
+            if nets[side] != net:
+                raise ValueError(f"{self.cell.name}: gate {net} has no track and no contact beside it")
+            cx = centres[side]
+            self.rect(LI, cx - 0.085, min(cy, lows[0]), cx + 0.085, max(cy, lows[-1]), net)
+            self.rect(LI, min(cx, centre) - 0.085, cy - 0.085, max(cx, centre) + 0.085, cy + 0.085, net)
         xs = [hx for hx, _ in heads]
         ys = [hy for _, hy in heads]
         self.rect(NPC, min(xs) - 0.185, min(ys) - 0.185, max(xs) + 0.185, max(ys) + 0.185)
@@ -271,7 +323,8 @@ class Sheet:
             x1 = max(r[2] for r in rects) + 0.2
             y1 = max(r[3] for r in rects) + 0.2
             self.rect(NWELL, x0, y0, x1, y1)
-        self.check()
+        if not self.draft:
+            self.check()
 
     def check(self):
         """Different nets too close on li, met1, met2 or poly: a slip in the tables."""
@@ -293,28 +346,129 @@ class Sheet:
             raise ValueError(f"{self.cell.name}:\n  " + "\n  ".join(problems[:20]))
 
 
-def bands(sheet, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD"):
-    """Tracks of a cell with an NMOS row under a PMOS row: {side: {net: y}} and the two diffusion edges.
+def ranks(plan, band, nets):
+    """Rows of a band from the bottom: a row each on the first pass, then as packed."""
+    if plan is None:
+        return {net: index for index, net in enumerate(nets)}
+    return {net: plan[band][net] for net in nets}
+
+
+def height(rows):
+    return max(rows.values()) + 1 if rows else 0
+
+
+def column(sheet, rows, y, x0, x1, band):
+    """Tracks of a band from y up, one a pitch: {net: y}."""
+    placed = {}
+    for net, rank in rows.items():
+        placed[net] = y + rank * TIGHT
+        sheet.track(net, placed[net], x0, x1, band)
+    return placed
+
+
+def bands(sheet, plan, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD"):
+    """Tracks of a cell with an NMOS row under a PMOS row: {side: {net: y}} and the rows' gate-side edges.
 
     S/D tracks start over their own diffusion, so short lists cost no height.
     """
+    low, mid, high = (ranks(plan, band, nets) for band, nets in
+                      (("low", nets_n), ("mid", nets_mid), ("high", nets_p)))
     rail_n = bottom + 0.3
-    n_top = max(rail_n + 0.5 + n_height, rail_n + 0.55 + 0.3 + (len(nets_n) - 1) * PITCH if nets_n else 0)
-    low = {net: n_top - 0.3 - index * PITCH for index, net in enumerate(nets_n)}
-    mid, y = {}, n_top + n_reach + 0.35
-    for net in nets_mid:
-        mid[net] = y
-        y += PITCH
-    yd_p = y - PITCH + 0.35 + p_reach
-    high = {net: yd_p + 0.3 + index * PITCH for index, net in enumerate(nets_p)}
+    n_top = max(rail_n + 0.5 + n_height, rail_n + 0.55 + 0.3 + (height(low) - 1) * TIGHT if low else 0)
+    low = column(sheet, low, n_top - 0.3 - (height(low) - 1) * TIGHT, x0, x1, "low")
+    y = n_top + n_reach + 0.35
+    mid = column(sheet, mid, y, x0, x1, "mid")
+    yd_p = y + (height(mid) - 1) * TIGHT + 0.35 + p_reach
+    high = column(sheet, high, yd_p + 0.3, x0, x1, "high")
     rail_p = max([ty + 0.55 for ty in high.values()] + [yd_p + p_height + 0.5])
-    for side in (low, mid, high):
-        for net, ty in side.items():
-            sheet.track(net, ty, x0, x1)
-    sheet.rail("VSS", rail_n, x0, x1, "ptap")
-    sheet.rail(well, rail_p, x0, x1, "ntap")
     low["VSS"], high[well] = rail_n, rail_p
-    return {"low": low, "mid": mid, "high": high}, n_top - n_height, yd_p, rail_p + 0.3
+    for net, y in (("VSS", rail_n), (well, rail_p)):
+        sheet.rails.add((net, snap(y)))
+    return {"low": low, "mid": mid, "high": high}, n_top, yd_p
+
+
+def rails(sheet, tracks, width, well="VDD"):
+    """Substrate and well rails across the finished rows."""
+    sheet.rail("VSS", tracks["low"]["VSS"], 0, width, "ptap")
+    sheet.rail(well, tracks["high"][well], 0, width, "ntap")
+
+
+def pack(sheet):
+    """Rows of every band, packed by the spans of their contacts: {band: {net: row}}.
+
+    Nets on one row keep met1 spacing. A strap that comes into the band from below
+    must end under any strap of another net that comes from above beside it, so the
+    rows follow those pairs; a net reaching more than one band keeps the span of all
+    its contacts, where its link column will be placed.
+    """
+    spans, count = {}, {}
+    for (net, _), xs in sheet.reached.items():
+        if xs:
+            count[net] = count.get(net, 0) + 1
+    plan = {}
+    for band, members in sheet.bands.items():
+        for net, y in members.items():
+            keys = [key for key in sheet.reached if key[0] == net] if count.get(net, 0) > 1 else [(net, y)]
+            xs = [x for key in keys for x in sheet.reached.get(key, [])]
+            spans[(band, net)] = (min(xs) - 0.3, max(xs) + 0.3) if xs else None
+        low, high = min(members.values()), max(members.values())
+        below = {net: [] for net in members}
+        above = {net: [] for net in members}
+        for net, x, start, end in sheet.straps:
+            if members.get(net) != end:
+                continue
+            if start < low - 1e-6:
+                below[net].append(x)
+            elif start > high + 1e-6:
+                above[net].append(x)
+        under = {net: set() for net in members}
+        for first in members:
+            for second in members:
+                if first != second and any(abs(a - b) < 2 * CUT - 1e-6 for a in below[first] for b in above[second]):
+                    under[second].add(first)
+        placed, rows, pending = {}, [], [net for net in members if spans[(band, net)]]
+        while pending:
+            ready = [net for net in pending if under[net] <= set(placed)]
+            if not ready:
+                raise ValueError(f"{sheet.cell.name}: straps of {pending} cross in band {band}")
+            net = ready[0]
+            left, right = spans[(band, net)]
+            rank = max([placed[other] + 1 for other in under[net]], default=0)
+            while rank < len(rows) and any(left < r + 0.14 and l < right + 0.14 for l, r in rows[rank]):
+                rank += 1
+            while len(rows) <= rank:
+                rows.append([])
+            rows[rank].append((left, right))
+            placed[net] = rank
+            pending.remove(net)
+        plan[band] = placed
+    reserve = {}
+    for (band, net), span in spans.items():
+        if span and count.get(net, 0) > 1:
+            reserve[net] = span
+    return plan, reserve
+
+
+def drawn(build, steps=40):
+    """A cell drawn twice: once to find where its contacts fall, then with its tracks packed.
+
+    The PMOS row is slid right in 50 nm steps until no two straps into a channel cross;
+    of those, the one with the fewest rows is kept.
+    """
+    best = None
+    for step in range(steps):
+        shift = snap(0.05 * step)
+        try:
+            plan, reserve = pack(build(None, {}, shift))
+        except ValueError:
+            continue
+        rows = sum(height(band) for band in plan.values())
+        if best is None or rows < best[0]:
+            best = (rows, shift, plan, reserve)
+    if best is None:
+        raise ValueError(f"{build.__name__}: straps cross at every shift of the PMOS row")
+    _, shift, plan, reserve = best
+    return build(plan, reserve, shift)
 
 
 def row(sheet, x, edge, up, groups, sd, gate, kind):
@@ -338,7 +492,7 @@ def row(sheet, x, edge, up, groups, sd, gate, kind):
     return x, spans
 
 
-def column(sheet, nets, y, x0, x1, step=PITCH):
+def stacked(sheet, nets, y, x0, x1, step=PITCH):
     """Tracks from y, one a pitch (step < 0 goes down): {net: y}."""
     placed = {}
     for index, net in enumerate(nets):
@@ -352,33 +506,94 @@ def reach():
 
 
 # --------------------------------------------------------------
+# Poly resistors
+# --------------------------------------------------------------
+
+# width, licon slots and mcon columns across the body, half width of the head metal
+RESISTORS = {
+    "sky130_fd_pr__res_high_po_0p35": (0.35, [0.0],            [0.0],                      0.125),
+    "sky130_fd_pr__res_high_po_0p69": (0.69, [0.0],            [-0.18, 0.18],              0.295),
+    "sky130_fd_pr__res_high_po_1p41": (1.41, [-0.355, 0.355],  [-0.54, -0.18, 0.18, 0.54], 0.655),
+}
+RESISTOR_HEAD = 2.08    # poly past each end of the body
+RESISTOR_SLOT = 2.0     # licon slot along the head
+
+# Magic reads the body as l less 0.16 um under the head contacts and holds that to
+# 0.35 um (P+ poly.1a), so the kit's own l = 0.5 fails there; l starts at 0.51.
+RESISTOR_MIN_L = 0.51
+
+
+def resistor(sheet, model, x, y, l, ends, along="y"):
+    """A kit high-value poly resistor centred on (x, y), body of length l along x or y.
+
+    ends names the nets of the low and high heads (r0, r1). Returns the centres of the
+    two heads' met1, low end first. The substrate under it is the third terminal.
+    """
+    w, slots, columns, metal = RESISTORS[model]
+    if l < RESISTOR_MIN_L - 1e-9:
+        raise ValueError(f"{sheet.cell.name}: {model} at l = {l} fails Magic's P+ poly.1a")
+    reach_end = l / 2 + RESISTOR_HEAD
+
+    def box(layer, u0, v0, u1, v1, net=None):
+        if along == "y":
+            sheet.rect(layer, x + v0, y + u0, x + v1, y + u1, net)
+        else:
+            sheet.rect(layer, x + u0, y + v0, x + u1, y + v1, net)
+
+    box(POLY, -reach_end, -w / 2, reach_end, w / 2)
+    box(POLY_RESISTOR, -l / 2, -w / 2, l / 2, w / 2)
+    box(PSDM, -reach_end - 0.11, -w / 2 - 0.11, reach_end + 0.11, w / 2 + 0.11)
+    box(NPC, -reach_end - 0.095, -w / 2 - 0.095, reach_end + 0.095, w / 2 + 0.095)
+    box(RPM, -reach_end - 0.2, -max(0.635, w / 2 + 0.2), reach_end + 0.2, max(0.635, w / 2 + 0.2))
+    heads = []
+    for sign, net in zip((-1, 1), ends):
+        def span(a, b):
+            return (sign * a, sign * b) if sign > 0 else (sign * b, sign * a)
+
+        low, high = span(l / 2, l / 2 + RESISTOR_SLOT)
+        for offset in slots:
+            box(LICON, low, offset - 0.095, high, offset + 0.095)
+        low, high = span(l / 2 - 0.08, reach_end)
+        box(LI, low, -w / 2, high, w / 2, net)
+        for row_index in range(6):
+            centre = sign * (l / 2 + 0.095 + row_index * 0.36)
+            for offset in columns:
+                box(MCON, centre - 0.085, offset - 0.085, centre + 0.085, offset + 0.085)
+        low, high = span(l / 2 - 0.055, l / 2 + 2.05)
+        box(MET1, low, -metal, high, metal, net)
+        middle = sign * (l / 2 + 1.0)
+        heads.append((x, y + middle) if along == "y" else (x + middle, y))
+    return heads
+
+
+# --------------------------------------------------------------
 # Header
 # --------------------------------------------------------------
 
-def header():
-    # device table: (x, w, gates, S/D nets)
-    p_rows = [(0.0, 1.0, [("SLEEP", 0.25)], ["SB", "VDD"]),
-              (1.3, 2.0, [("SB", 0.25)], ["GATE", "VDD"]),
-              (2.6, 5.0, [("GATE", 0.5)] * 6, ["VVDD", "VDD"] * 3 + ["VVDD"])]
-    n_rows = [(0.0, 0.5, [("SLEEP", 0.15)], ["SB", "VSS"]),
-              (1.3, 1.0, [("SB", 0.15)], ["GATE", "VSS"]),
-              (2.6, 4.0, [("VVDD", 4.0)], ["VSS", "VSS"])]
-    width = 8.35
+HEADER_FINGERS = 10     # xh: fingers of 3 um
 
-    sheet = Sheet("header")
-    tracks, yd_n, yd_p, height = bands(
-        sheet, 0, width, 0,
-        nets_n=["SB", "GATE"], nets_mid=["VVDD", "SLEEP", "SB", "GATE"], nets_p=["VVDD", "GATE", "SB"],
-        n_height=4.0, p_height=5.0, n_reach=reach(), p_reach=reach())
-    for x, w, gates, nets in n_rows:
-        sheet.fingers(x + 0.3, yd_n + 4.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
-    for x, w, gates, nets in p_rows:
-        sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
 
-    for net in ("SB", "GATE", "VVDD"):
-        sheet.link(net)
-    for net in ("SLEEP", "VVDD"):
-        sheet.label(net, tracks["mid"][net])
+def header(plan=None, reserve=None, shift=0.0):
+    p_groups = [(1.0, [("SLEEP", 0.25)], ["SB", "VDD"], False, "VDD"),
+                (2.0, [("SB", 0.25)], ["GATE", "VDD"], False, "VDD"),
+                (3.0, [("GATE", 0.5)] * HEADER_FINGERS,
+                 ["VVDD", "VDD"] * (HEADER_FINGERS // 2) + ["VVDD"], False, "VDD")]
+    n_groups = [(0.5, [("SLEEP", 0.15)], ["SB", "VSS"], False, None),
+                (1.0, [("SB", 0.15)], ["GATE", "VSS"], False, None),
+                (4.0, [("VVDD", 4.0)], ["VSS", "VSS"], False, None)]
+
+    sheet = Sheet("header", reserve, plan is None)
+    tracks, n_top, yd_p = bands(
+        sheet, plan, 0, 60, 0,
+        nets_n=[], nets_mid=["SLEEP", "SB", "GATE", "VVDD"], nets_p=["VVDD"],
+        n_height=4.0, p_height=3.0, n_reach=reach(), p_reach=reach())
+    right_n, _ = row(sheet, 0.3, n_top, False, n_groups, tracks["low"], tracks["mid"], "n")
+    right_p, _ = row(sheet, 0.3 + shift, yd_p, True, p_groups, tracks["high"], tracks["mid"], "p")
+    rails(sheet, tracks, max(right_n, right_p) + 0.3)
+
+    sheet.link("VVDD")
+    sheet.label("SLEEP", tracks["mid"]["SLEEP"])
+    sheet.label("VVDD", tracks["high"]["VVDD"])
     sheet.label("VDD", tracks["high"]["VDD"])
     sheet.label("VSS", tracks["low"]["VSS"])
     sheet.finish(wells={"VDD"})
@@ -389,38 +604,37 @@ def header():
 # Output latch
 # --------------------------------------------------------------
 
-def output_latch():
-    p_rows = [(0.0, 1.0, [("SEN", 0.25), ("OUT", 0.25)], ["SENB", "VDD", "OUTN"]),
-              (1.8, 1.0, [("OUTB", 0.25), ("D", 0.25)], ["OBN", "VDD", "DX"]),
-              (3.6, 3.0, [("OUTN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OUTN", 0.15)], ["D", "U1", "VDD", "U1", "D"]),
-              (6.3, 3.0, [("OBN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OBN", 0.15)], ["DB", "U0", "VDD", "U0", "DB"]),
-              (9.0, 0.42, [("D", 0.25), ("DB", 0.25)], ["DB", "VDD", "D"]),
-              (10.8, 3.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"])]
-    n_rows = [(0.0, 0.5, [("SEN", 0.15)], ["SENB", "VSS"]),
-              (1.1, 1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"]),
-              (3.6, 3.0, [("OUT", 0.15), ("SEN", 0.15), ("SEN", 0.15), ("OUTB", 0.15)], ["DB", None, "VSS", None, "D"]),
-              (6.3, 0.42, [("D", 0.5), ("DB", 0.5)], ["DB", "VSS", "D"]),
-              (8.5, 0.42, [("D", 0.15)], ["DX", "VSS"]),
-              (10.8, 2.0, [("DX", 0.15)], ["DOUT", "VSS"])]
-    width = 12.85
+def output_latch(plan=None, reserve=None, shift=0.0):
+    # left to right; D between the write-0 NMOS and the write-1 PMOS, DB between the other two
+    parts = {
+        "driver": ([(2.0, [("DX", 0.15)], ["DOUT", "VSS"]), (0.42, [("D", 0.15)], ["VSS", "DX"])],
+                   [(3.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"]), (1.0, [("D", 0.25)], ["VDD", "DX"])]),
+        "d_side": ([(3.0, [("SEN", 0.15), ("OUTB", 0.15)], ["VSS", None, "D"])],
+                   [(3.0, [("SENB", 0.25), ("OUTN", 0.15), ("OUTN", 0.15), ("SENB", 0.25)], ["VDD", "U1", "D", "U1", "VDD"])]),
+        "holding": ([(0.42, [("DB", 0.5), ("D", 0.5)], ["D", "VSS", "DB"])],
+                    [(0.42, [("DB", 0.25), ("D", 0.25)], ["D", "VDD", "DB"])]),
+        "db_side": ([(3.0, [("OUT", 0.15), ("SEN", 0.15)], ["DB", None, "VSS"])],
+                    [(3.0, [("SENB", 0.25), ("OBN", 0.15), ("OBN", 0.15), ("SENB", 0.25)], ["VDD", "U0", "DB", "U0", "VDD"])]),
+        "inverters": ([(1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"])],
+                      [(1.0, [("OUT", 0.25), ("OUTB", 0.25)], ["OUTN", "VDD", "OBN"])]),
+        "sen": ([(0.5, [("SEN", 0.15)], ["VSS", "SENB"])],
+                [(1.0, [("SEN", 0.25)], ["VDD", "SENB"])]),
+    }
 
-    sheet = Sheet("output_latch")
-    tracks, yd_n, yd_p, height = bands(
-        sheet, 0, width, 0,
-        nets_n=["SENB", "OUTN", "OBN", "DB", "D", "DX", "DOUT"],
-        nets_mid=["DX", "DB", "D", "OUTB", "OUT", "SEN", "SENB", "OBN", "OUTN"],
-        nets_p=["SENB", "OUTN", "OBN", "DX", "D", "DB", "DOUT", "U1", "U0"],
+    sheet = Sheet("output_latch", reserve, plan is None)
+    tracks, n_top, yd_p = bands(
+        sheet, plan, 0, 60, 0,
+        nets_n=[], nets_mid=["SEN", "SENB", "OUT", "OUTN", "OUTB", "OBN", "D", "DB", "DX", "DOUT"],
+        nets_p=["U1", "U0"],
         n_height=3.0, p_height=3.0, n_reach=reach(), p_reach=reach())
-    for x, w, gates, nets in n_rows:
-        sheet.fingers(x + 0.3, yd_n + 3.0 - w, w, gates, nets, "n", False, tracks["low"], tracks["mid"])
-    for x, w, gates, nets in p_rows:
-        sheet.fingers(x + 0.3, yd_p, w, gates, nets, "p", True, tracks["high"], tracks["mid"])
+    n_groups = [group + (False, None) for n, _ in parts.values() for group in n]
+    p_groups = [group + (False, "VDD") for _, p in parts.values() for group in p]
+    right_n, _ = row(sheet, 0.3, n_top, False, n_groups, tracks["low"], tracks["mid"], "n")
+    right_p, _ = row(sheet, 0.3 + shift, yd_p, True, p_groups, tracks["high"], tracks["mid"], "p")
+    rails(sheet, tracks, max(right_n, right_p) + 0.3)
 
-    for net in ["SENB", "OUTN", "OBN", "D", "DB", "DX", "DOUT"]:
-        sheet.link(net)
-    for net in ("OUT", "OUTB", "SEN"):
+    for net in ("OUT", "OUTB", "SEN", "DOUT"):
         sheet.label(net, tracks["mid"][net])
-    sheet.label("DOUT", tracks["high"]["DOUT"])
     sheet.label("VDD", tracks["high"]["VDD"])
     sheet.label("VSS", tracks["low"]["VSS"])
     sheet.finish(wells={"VDD"})
@@ -447,76 +661,103 @@ def common_centroid(pattern, unit, drains, gates, source):
     return nets, fingers
 
 
-def current_latch():
-    L = 0.35
-    mirror_w, mirror_unit, mirror_pattern = 5.0, 4, "ABBAABBA"   # xma, xmb: 8 fingers of 5 um
-    cross_n_w = 4.0                                             # xna, xnb: 4 fingers of 4 um
-    separation_w = 4.0                                          # xsa, xsb: 2 fingers of 4 um
-    p_w = 2.0                                                   # xpa, xpb, xoap, xobp, xs2p: 2 um fingers
-    width = 22.95
+LATCH = {
+    "l":            0.35,
+    "mirror_w":     5.0,         # xma, xmb: 16 fingers each
+    "mirror_unit":  4,
+    "mirror_order": "ABBAABBA",
+    "cross_n_w":    4.0,         # xna, xnb: 4 fingers each
+    "cross_n_unit": 2,
+    "separation_w": 4.0,         # xsa, xsb: 2 fingers each
+    "cross_p_w":    2.0,         # xpa, xpb: 4 fingers each
+    "output_p_w":   2.0,         # xoap, xobp: 2 fingers each
+}
 
-    sheet = Sheet("current_latch")
+
+def current_latch(plan=None, reserve=None, shift=0.0):
+    size = LATCH
+    L = size["l"]
+    sheet = Sheet("current_latch", reserve, plan is None)
 
     # vertical plan
     rail_n = 0.3
     y_mirror = 0.8
-    t0 = {}
-    mirror_top = y_mirror + mirror_w
+    mirror_top = y_mirror + size["mirror_w"]
+    drains = column(sheet, ranks(plan, "drains", ["XA", "XB"]), y_mirror + 0.3, 0, 80, "drains")
+    inputs = column(sheet, ranks(plan, "inputs", ["DL", "DLB"]), mirror_top + reach() + 0.35, 0, 80, "inputs")
     # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
-    # substrate rail runs between the two rows' gate tracks.
-    t1 = column(sheet, ["DL", "DLB"], mirror_top + reach() + 0.35, 0, width)
-    t1["VSS"] = t1["DLB"] + 0.55
-    sheet.rail("VSS", t1["VSS"], 0, width, "ptap")
-    t1.update(column(sheet, ["SENI", "A", "AB", "SEN", "SENB"], t1["VSS"] + 0.55, 0, width))
-    y_n2 = t1["SENB"] + 0.35 + reach()
-    t2_n = column(sheet, ["VSS", "XA", "XB", "YA", "YB", "A", "AB", "OUT", "OUTB", "SENB", "SENI"],
-                  y_n2 + 0.3, 0, width)
-    y_p3 = max(t2_n.values()) + PITCH + 7 * PITCH - (p_w - 0.3)
-    t2_p = column(sheet, ["VVDD", "A", "AB", "OUT", "OUTB", "SENB", "SENI", "VDD"], y_p3 + p_w - 0.3, 0, width, -PITCH)
-    t3 = column(sheet, ["A", "AB", "SENI", "SENB", "SEN"], y_p3 + p_w + reach() + 0.35, 0, width)
-    rail_p = t3["SEN"] + 0.55
-    sheet.rail("VSS", rail_n, 0, width, "ptap")
-    sheet.rail("VDD", rail_p, 0, width, "ntap")
-    t0 = column(sheet, ["XA", "XB"], y_mirror + 0.3, 0, width)
-    t0["VSS"] = rail_n
+    # substrate rail runs between the mirror's gates and that row.
+    rail_mid = max(inputs.values()) + 0.55
+    sources = ranks(plan, "sources", ["XA", "XB", "YA", "YB"])
+    n_height = max(size["cross_n_w"], size["separation_w"])
+    n_top = max(rail_mid + 0.5 + n_height, rail_mid + 0.55 + (height(sources) - 1) * TIGHT + 0.3)
+    sources = column(sheet, sources, rail_mid + 0.55, 0, 80, "sources")
+    latch = ranks(plan, "latch", ["OUT", "OUTB", "A", "AB", "SENI", "SENB", "SEN"])
+    latch = column(sheet, latch, n_top + reach() + 0.35, 0, 80, "latch")
+    yd_p = max(latch.values()) + 0.35 + reach()
+    p_height = max(size["cross_p_w"], size["output_p_w"])
+    supply = column(sheet, ranks(plan, "supply", ["VVDD"]), yd_p + 0.3, 0, 80, "supply")
+    rail_p = max(max(supply.values()) + 0.55, yd_p + p_height + 0.5)
+    for net, y in (("VSS", rail_n), ("VSS", rail_mid), ("VDD", rail_p)):
+        sheet.rails.add((net, snap(y)))
+    drains["VSS"] = rail_n
+    inputs["VSS"] = sources["VSS"] = rail_mid
+    supply["VDD"] = rail_p
 
     # mirror copies, common centroid on one diffusion
-    nets, gates = common_centroid(mirror_pattern, mirror_unit, {"A": "XA", "B": "XB"}, {"A": "DL", "B": "DLB"}, "VSS")
-    row(sheet, 0.2, mirror_top, False, [(mirror_w, [(g, L) for g, _ in gates], nets, True, None)],
-        t0, t1, "n")
+    nets, gates = common_centroid(size["mirror_order"], size["mirror_unit"],
+                                  {"A": "XA", "B": "XB"}, {"A": "DL", "B": "DLB"}, "VSS")
+    right_mirror, _ = row(sheet, 0.2, mirror_top, False,
+                          [(size["mirror_w"], [(g, L) for g, _ in gates], nets, True, None)], drains, inputs, "n")
 
-    # separation, cross-coupled NMOS (ABBA, sources apart), outputs, SEN buffer
-    dummy = (cross_n_w, [("VSS", L)], ["VSS", "VSS"], True, None)
-    unit_a = (cross_n_w, [("AB", L)] * 2, ["YA", "A", "YA"], True, None)
-    unit_bb = (cross_n_w, [("A", L)] * 4, ["YB", "AB", "YB", "AB", "YB"], True, None)
-    groups = [
-        (separation_w, [("SENI", L)] * 2, ["XA", "YA", "XA"], True, None),
-        dummy, unit_a, unit_bb, unit_a, dummy,
-        (separation_w, [("SENI", L)] * 2, ["XB", "YB", "XB"], True, None),
-        (2.0, [("A", L), ("AB", L)], ["OUT", "VSS", "OUTB"], True, None),
-        (1.0, [("SEN", 0.15), ("SENB", 0.15), ("SENB", 0.15)], ["SENB", "VSS", "SENI", "VSS"], False, None),
-    ]
-    row(sheet, 0.2, y_n2, True, groups, t2_n, t1, "n")
+    # separation, cross-coupled NMOS in ABBA islands, outputs, SEN buffer
+    # Drains of the pair sit between split heads, so A and AB cross to the gate channel.
+    def island(drain, source, gate):
+        unit = size["cross_n_unit"]
+        return (size["cross_n_w"], [(gate, L)] * unit, [source if index % 2 == 0 else drain for index in range(unit + 1)],
+                True, None)
 
-    # cross-coupled PMOS (ABBA), outputs, precharge, SEN buffer
-    groups = [
-        (p_w, [("AB", L)] * 2 + [("A", L)] * 4 + [("AB", L)] * 2,
-         ["VVDD", "A", "VVDD", "AB", "VVDD", "AB", "VVDD", "A", "VVDD"], True, "VDD"),
-        (p_w, [("A", L)] * 2, ["OUT", "VVDD", "OUT"], True, "VDD"),
-        (p_w, [("AB", L)] * 2, ["OUTB", "VVDD", "OUTB"], True, "VDD"),
-        (1.0, [("SENI", L)] * 3, ["A", "VVDD", "AB", "A"], True, "VDD"),
-        (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
-        (p_w, [("SENB", 0.25)] * 2, ["SENI", "VDD", "SENI"], False, "VDD"),
-    ]
-    row(sheet, 0.2, y_p3 + p_w, False, groups, t2_p, t3, "p")
+    dummy = (size["cross_n_w"], [("VSS", L)], ["VSS", "VSS"], True, None)
+    pair_n = {"A": island("A", "YA", "AB"), "B": island("AB", "YB", "A")}
+    # separation next to the SEN buffer, so SENI stays short
+    groups = ([dummy] + [pair_n[letter] for letter in "ABBA"] + [dummy]
+              + [(2.0, [("A", L), ("AB", L)], ["OUT", "VSS", "OUTB"], True, None),
+                 (size["separation_w"], [("SENI", L)] * 2, ["XA", "YA", "XA"], True, None),
+                 (size["separation_w"], [("SENI", L)] * 2, ["XB", "YB", "XB"], True, None),
+                 (1.0, [("SEN", 0.15), ("SENB", 0.15), ("SENB", 0.15)], ["SENB", "VSS", "SENI", "VSS"], False, None)])
+    right_n, spans = row(sheet, 0.2, n_top, False, groups, sources, latch, "n")
 
-    for net in ["A", "AB", "SENI", "OUT", "OUTB", "XA", "XB", "SENB", "SEN", "VSS", "VDD"]:
-        sheet.link(net)
-    for net in ("DL", "DLB", "SEN"):
-        sheet.label(net, t1[net])
-    for net in ("OUT", "OUTB"):
-        sheet.label(net, t2_n[net])
-    sheet.label("VVDD", t2_p["VVDD"])
+    # precharge, cross-coupled PMOS, outputs, SEN buffer
+    # The PMOS pair repeats the NMOS islands right above them, so the straps of A and
+    # AB from the two rows meet on one line and never cross; the rest of the row slides.
+    def island_p(drain, gate):
+        unit = int(round(size["cross_n_unit"] * size["cross_n_w"] / size["cross_p_w"] / 2))
+        return (size["cross_p_w"], [(gate, L)] * unit,
+                ["VVDD" if index % 2 == 0 else drain for index in range(unit + 1)], True, "VDD")
+
+    pair_p = {"A": island_p("A", "AB"), "B": island_p("AB", "A")}
+    right = [(size["output_p_w"], [("A", L)] * 2, ["OUT", "VVDD", "OUT"], True, "VDD"),
+             (size["output_p_w"], [("AB", L)] * 2, ["OUTB", "VVDD", "OUTB"], True, "VDD"),
+             (1.0, [("SENI", L)] * 2, ["A", "VVDD", "AB"], True, "VDD"),
+             (1.0, [("SENI", L)], ["A", "AB"], True, "VDD"),
+             (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
+             (2.0, [("SENB", 0.25)] * 2, ["SENI", "VDD", "SENI"], False, "VDD")]
+    edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
+    right_p, _ = row(sheet, edge + GROUP_GAP + shift, yd_p, True, right, supply, latch, "p")
+
+    width = max(right_mirror, right_n, right_p) + 0.2
+    sheet.rail("VSS", rail_n, 0, width, "ptap")
+    sheet.rail("VSS", rail_mid, 0, width, "ptap")
+    sheet.rail("VDD", rail_p, 0, width, "ntap")
+
+    sheet.link("XA")
+    sheet.link("XB")
+    sheet.link("VSS", width - 0.5)
+    for net in ("DL", "DLB"):
+        sheet.label(net, inputs[net])
+    for net in ("SEN", "OUT", "OUTB"):
+        sheet.label(net, latch[net])
+    sheet.label("VVDD", supply["VVDD"])
     sheet.label("VDD", rail_p)
     sheet.label("VSS", rail_n)
     sheet.finish(wells={"VDD"})
@@ -539,13 +780,13 @@ def conveyor():
     # vertical plan
     rail_n = 0.3
     y_n = 0.8
-    low = column(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
+    low = stacked(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
     low["VSS"] = rail_n
     n_top = y_n + sink_w
-    mid_n = column(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach() + 0.35, 0, width)
-    mid_p = column(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
+    mid_n = stacked(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach() + 0.35, 0, width)
+    mid_p = stacked(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
     y_p = mid_p["SLB"] + 0.35 + reach()
-    high = column(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
+    high = stacked(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
     rail_p = y_p + pair_w + 0.5
     for net in ("RBL", "RBLB", "VDD"):
         high[net] = rail_p
@@ -601,6 +842,7 @@ def conveyor():
     return sheet
 
 
+PACKED = {"current_latch", "header", "output_latch"}
 CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
 
 
@@ -608,7 +850,7 @@ def main(names):
     out = Path(__file__).resolve().parent.parent / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
     for name in names or CELLS:
-        sheet = CELLS[name]()
+        sheet = drawn(CELLS[name]) if name in PACKED else CELLS[name]()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(sheet.cell)
         library.write_gds(out / f"{name}.gds")
