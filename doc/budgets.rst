@@ -116,6 +116,72 @@ line is set by the conveyor's gate voltages.
 4 Offset
 ========
 
+4.1 Budget
+----------
+
+The offset is held to a sigma of 1.5 uA at every corner, so that the
+mean plus six sigma stays within the 10 uA that the delay bench applies
+against the read. Each matched pair has its own share of that sigma,
+given below in microamperes at each corner. The shares add in
+quadrature to 1.45 uA. A resistor that degenerates a pair counts in that
+pair's share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_cold
+   * - N1, N2
+     - 1.0 uA
+     - 1.0 uA
+     - 1.0 uA
+     - 1.0 uA
+     - 1.0 uA
+   * - mirror copies
+     - 0.7 uA
+     - 0.7 uA
+     - 0.7 uA
+     - 0.7 uA
+     - 0.7 uA
+   * - bit-line loads
+     - 0.6 uA
+     - 0.6 uA
+     - 0.6 uA
+     - 0.6 uA
+     - 0.6 uA
+   * - separation devices
+     - 0.4 uA
+     - 0.4 uA
+     - 0.4 uA
+     - 0.4 uA
+     - 0.4 uA
+   * - latch cross-coupled pair
+     - 0.3 uA
+     - 0.3 uA
+     - 0.3 uA
+     - 0.3 uA
+     - 0.3 uA
+   * - total, root sum of squares
+     - 1.45 uA
+     - 1.45 uA
+     - 1.45 uA
+     - 1.45 uA
+     - 1.45 uA
+
+Every share scales with the bias current in weak inversion, and the bias
+follows the load current, which is 1.37 to 2.71 times the cell current
+over the corners. The pairs are therefore sized at sf_cold and ss_cold,
+where that ratio is nearest the replica's final 1.35, and tt and ff_hot
+are expected to come within budget once the replica tracks the cell.
+The mean offset is held within 1 uA either way.
+
+4.2 First circuit
+-----------------
+
 Each pair's share was taken from a one-off run at ss_cold on 2026-12-25
 that is not one of the project's benches. A 10 mV source in series with
 one gate at a time, on nominal models, gave the shift of the offset
