@@ -7,15 +7,27 @@
 * cross-coupled pair, wells on own sources
 * gm of P1 kept below gm of N1, so the input resistance stays positive;
 * the well on the source removes 30 mV of body effect from the stack.
-xp1  DL  DLB RBL  RBL  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xp2  DLB DL  RBLB RBLB sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xp1  DL  DLB SP1  SP1  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xp2  DLB DL  SP2  SP2  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* source degeneration of P1 and P2
+* Equal to that of N1 and N2, so the input resistance at balance keeps
+* the sign it has without degeneration.
+xrp1 RBL  SP1 VSS sky130_fd_pr__res_high_po_2p85 l=14.5
+xrp2 RBLB SP2 VSS sky130_fd_pr__res_high_po_2p85 l=14.5
 
 * diode sinks
 * 14 um2 each for 2.4 mV of mismatch, near weak inversion for headroom;
 * doubling them adds gate charge that the data lines cannot settle
 * between CL and SEN
-xn1  DL  DL  FA VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn2  DLB DLB FB VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn1  DL  DL  SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn2  DLB DLB SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* source degeneration of N1 and N2
+* About 1.8 kohm, so gm R is near 1.2 at ss_cold; the mirror copies
+* carry the same degeneration, or it would not reach the latch.
+xrn1 SN1 FA VSS sky130_fd_pr__res_high_po_2p85 l=14.5
+xrn2 SN2 FB VSS sky130_fd_pr__res_high_po_2p85 l=14.5
 
 * foot switches on CL
 xfa  FA  CL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -16,8 +16,12 @@ xs2n SENI SENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * Twice the sinks: the latch sees twice the input current, which halves
 * its own pair's share of the offset and its discharge time. The latch
 * current never passes the conveyor.
-xma  XA DL  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmb  XB DLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xma  XA DL  SMA VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmb  XB DLB SMB VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* degeneration of the copies, half that of N1 and N2 at twice the current
+xrma SMA VSS VSS sky130_fd_pr__res_high_po_2p85 l=6.65
+xrmb SMB VSS VSS sky130_fd_pr__res_high_po_2p85 l=6.65
 
 * separation
 xsa  YA SENI XA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
