@@ -11,6 +11,7 @@ vss  vss  0 0
 vssa vssa 0 0
 
 * word 0 selected and read with CL high, latch idle
+* The control block then deselects the word for a second run at balance.
 vwl0 wl0s 0 pwl(0 0 1n 0 1.05n {vdd})
 rwl0 wl0s wl0 100
 vcl  cls  0 pwl(0 0 1n 0 1.05n {vdd})
@@ -80,5 +81,19 @@ echo "load_bl_sat_margin_mv = $&margin_la"
 echo "load_blb_sat_margin_mv = $&margin_lb"
 echo "p1_current_ua = $&i_p1"
 echo "p2_current_ua = $&i_p2"
+
+* balance: no word selected, both sides at the load current
+alter @vwl0[pwl] = [ 0 0 90n 0 ]
+tran 10p 90n
+meas tran bal_pos_rbl  find v(xdut.rbl)  at=59n
+meas tran bal_pos_rblb find v(xdut.rblb) at=59n
+meas tran bal_neg_rbl  find v(xdut.rbl)  at=89n
+meas tran bal_neg_rblb find v(xdut.rblb) at=89n
+meas tran bal_p1_id    find @m.xdut.xcv.xp1.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
+meas tran bal_p2_id    find @m.xdut.xcv.xp2.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
+let rin_balance = ((bal_pos_rbl - bal_pos_rblb) - (bal_neg_rbl - bal_neg_rblb)) / 2u
+let i_bal = (abs(bal_p1_id) + abs(bal_p2_id)) / 2 * 1e6
+echo "rin_balance_ohm = $&rin_balance"
+echo "balance_current_ua = $&i_bal"
 .endc
 .end
