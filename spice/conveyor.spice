@@ -7,8 +7,8 @@
 * cross-coupled pair, wells on own sources
 * gm of P1 kept below gm of N1, so the input resistance stays positive;
 * the well on the source removes 30 mV of body effect from the stack.
-xp1  DL  DLB SP1  SP1  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xp2  DLB DL  SP2  SP2  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xp1  DL  DLB SP1  SP1  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xp2  DLB DL  SP2  SP2  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * source degeneration of P1 and P2
 * Equal to that of N1 and N2, so the input resistance at balance keeps
