@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: build read test pytest signoff gmid column clean
+.PHONY: build read test pytest signoff gmid column sensitivity noise clean
 
 # --------------------------------------------------------------
 # Build
@@ -32,6 +32,20 @@ gmid:
 
 read: build
 	signoff sim signoff/readpath.toml read --corner tt --schematic --out build/read
+
+# --------------------------------------------------------------
+# Offset shares and noise, nominal models
+# --------------------------------------------------------------
+
+SENSITIVITY_CORNERS ?= ss_cold sf_cold
+
+sensitivity: build
+	@for corner in $(SENSITIVITY_CORNERS); do \
+	    $(PYTHON) scripts/sensitivity.py --corner $$corner || exit 1; \
+	done
+
+noise: build
+	$(PYTHON) scripts/noise.py --corner ss_cold
 
 # --------------------------------------------------------------
 # Tests
