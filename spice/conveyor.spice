@@ -5,14 +5,17 @@
 .subckt conveyor RBL RBLB DL DLB CL SLEEP VB VDD VSS
 
 * cross-coupled pair, wells on own sources
-* gm of P1 kept below gm of N1, so the input resistance stays positive;
-* the well on the source removes 30 mV of body effect from the stack.
+* gm of P1 kept below gm of N1, so the input resistance stays positive,
+* and the well on the source removes 30 mV of body effect from the stack.
+* At 32 um the higher V_SG keeps P1 in saturation at ff_hot, where the
+* read side's current difference crosses the source resistors.
 xp1  DL  DLB SP1  SP1  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xp2  DLB DL  SP2  SP2  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * source degeneration of P1 and P2
-* Equal to that of N1 and N2, so the input resistance at balance keeps
-* the sign it has without degeneration.
+* Equal to that of N1 and N2: the input resistance is about
+* 1/gm_p + R - 1/gm_n - R, and N1's resistor alone would make the
+* conveyor latch at balance.
 xrp1 RBL  SP1 VSS sky130_fd_pr__res_high_po_2p85 l=14.5
 xrp2 RBLB SP2 VSS sky130_fd_pr__res_high_po_2p85 l=14.5
 
@@ -24,8 +27,8 @@ xn1  DL  DL  SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=
 xn2  DLB DLB SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * source degeneration of N1 and N2
-* About 1.8 kohm, so gm R is near 1.2 at ss_cold; the mirror copies
-* carry the same degeneration, or it would not reach the latch.
+* 1.8 kohm nominal and 2.0 kohm at ss_cold, gm R about 1.4. The 2.85 um
+* width keeps the contact heads' mismatch small against the pair's own.
 xrn1 SN1 FA VSS sky130_fd_pr__res_high_po_2p85 l=14.5
 xrn2 SN2 FB VSS sky130_fd_pr__res_high_po_2p85 l=14.5
 

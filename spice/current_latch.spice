@@ -7,6 +7,9 @@
 * SEN buffer on VDD
 * Plain PMOS at L = 0.15 leak about 48 nA/um at ff_hot and 1.3 pA/um at
 * L = 0.25, so every PMOS that can be off in sleep is drawn at L = 0.25.
+* The separation devices' share of the offset falls with the SENI edge
+* rate, hence the 7 um PMOS of the last stage. At 8 um the energy a
+* read rose above that of the first circuit.
 xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2p SENI SENB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -19,7 +22,9 @@ xs2n SENI SENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xma  XA DL  SMA VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmb  XB DLB SMB VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
-* degeneration of the copies, half that of N1 and N2 at twice the current
+* degeneration of the copies
+* Half the resistance of N1's at twice its current, so gm R and the
+* mirror ratio match those of the sinks.
 xrma SMA VSS VSS sky130_fd_pr__res_high_po_2p85 l=6.65
 xrmb SMB VSS VSS sky130_fd_pr__res_high_po_2p85 l=6.65
 
