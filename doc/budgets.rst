@@ -48,20 +48,23 @@ the read operating point.
      - 0.537 V
      -
    * - load margin to saturation, worse side
-     - 260 mV
-     - 232 mV
-     - conveyor bench
+     - 179 mV
+     - 171 mV
+     - conveyor bench, degenerated
    * - P1, P2 margin to saturation, worse
-     - 474 mV
-     - 517 mV
-     - conveyor bench
+     - 458 mV
+     - 495 mV
+     - conveyor bench, degenerated
    * - N1, N2 margin to saturation, worse
-     - 511 mV
-     - 445 mV
-     - conveyor bench
+     - 513 mV
+     - 446 mV
+     - conveyor bench, degenerated
 
-The headroom budget closes at both corners. Every conveyor device keeps
-at least 45 mV of margin at every corner; the least is P1 at ff_hot.
+The headroom budget closes at both corners. The margins are those of
+the conveyor with its source resistors (section 4.2), which take about
+55 mV each from N1's and P1's side of the stack at ss_cold. The least
+margin at any corner is P1's 16 mV at ff_hot, where the loads run at 2.7
+times the cell current.
 
 3 Cell and bias currents
 ========================
@@ -179,62 +182,284 @@ where that ratio is nearest the replica's final 1.35, and tt and ff_hot
 are expected to come within budget once the replica tracks the cell.
 The mean offset is held within 1 uA either way.
 
-4.2 First circuit
------------------
+4.2 Degeneration
+----------------
 
-Each pair's share was taken from a one-off run at ss_cold on 2026-12-25
-that is not one of the project's benches. A 10 mV source in series with
-one gate at a time, on nominal models, gave the shift of the offset
-search, and a 30-sample run of pairs alone gave the kit's mismatch: of
-the same devices for the loads, the mirror copies and the latch NMOS,
-scaled by the square root of the area from one that was run for N1 and
-the separation devices, and taken from the kit's A_Vt for the latch
-PMOS. The shares are the product of the two.
+The pairs stay at L = 0.35 um and at the first circuit's areas, near
+weak inversion, where a pair's share grows with its own current. Their
+shares are cut by matched source degeneration with the kit's 300 ohm/sq
+poly (res_high_po), which lowers each device's effective gm to
+gm / (1 + gm R) without adding gate charge at the data lines. Doubling
+the areas instead had made sigma worse (3.7 uA at ss_cold), because the
+extra gate charge was still settling when SEN rose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - size
+     - degeneration
+     - resistance at ss_cold
+   * - N1, N2
+     - 40/0.35
+     - res_high_po_2p85, l = 14.5 um
+     - 2.04 kohm
+   * - P1, P2
+     - 32/0.35
+     - res_high_po_2p85, l = 14.5 um
+     - 2.04 kohm
+   * - mirror copies
+     - 80/0.35
+     - res_high_po_2p85, l = 6.65 um
+     - 1.02 kohm
+   * - separation devices
+     - 8/0.35
+     - none
+     -
+
+The copies carry twice the current of N1 through half its resistance, so
+gm R is the same on both and the mirror ratio holds. The same resistance
+on P1 and P2 keeps the conveyor's input resistance at balance where it
+was without degeneration (section 4.5). P1 and P2 were narrowed from 64
+to 32 um, which raises V_SG and gives back the margin of P1 to
+saturation at ff_hot that the drop across the resistors took. The
+2.85 um wide resistor is used because the kit's head resistance has a
+mismatch of 6.3 % over the square root of the width, which at 0.35 um
+would be as large as the pair's own threshold mismatch.
+
+The separation devices' share is dynamic. The device with the lower
+threshold turns on first as SENI rises and takes its latch node down
+earlier, so its share falls with the SENI edge rate rather than with
+the copies' degeneration. The SENI driver (pfet_01v8 at L = 0.25 um) was
+widened from 4 to 7 um for that reason. Widening the separation devices
+instead, to 20 um, gave a delay of 1.81 ns at ss_cold, because of the
+added load on SENI.
+
+4.3 Shares
+----------
+
+``make sensitivity`` runs ``scripts/sensitivity.py`` at ss_cold and
+sf_cold. It takes the offset bench's netlist as signoff writes it at the
+corner, turns the kit's mismatch switch off, and searches the offset
+with a 5 mV threshold step on one side of one pair, either way, for each
+pair in turn. The slope times the kit's sigma of the pair's threshold
+difference, sqrt(2) A_Vt / sqrt(WL) with A_Vt from the kit's model
+parameters, is the pair's share. Resistor pairs are stepped by 2 % of
+their body, and scaled by the kit's body and head mismatch. The run
+below was made on 2026-12-25 on the schematics, at a load current of
+1.55 times the cell at ss_cold and 1.37 times at sf_cold.
 
 .. list-table::
    :header-rows: 1
 
    * - pair
-     - sensitivity
-     - sigma of the pair's dVt
-     - share of sigma
-   * - N1, N2 (40/0.35)
-     - 0.90 uA/mV
-     - 2.4 mV
-     - 2.1 uA
-   * - mirror copies (80/0.35)
-     - 0.67 uA/mV
-     - 1.7 mV
-     - 1.1 uA
-   * - loads (3 x 4/0.5 a side)
-     - 0.32 uA/mV
-     - 2.3 mV
+     - sigma of dVt or dR
+     - share, ss_cold
+     - share, sf_cold
+     - budget
+   * - N1, N2, 40/0.35
+     - 2.06 mV
+     - 0.47 uA
+     - 0.54 uA
+     - 1.0 uA
+   * - N1, N2 resistors
+     - 11.0 ohm
+     - 0.07 uA
+     - 0.08 uA
+     - with N1, N2
+   * - mirror copies, 80/0.35
+     - 1.46 mV
+     - 0.32 uA
+     - 0.37 uA
      - 0.7 uA
-   * - separation (8/0.35)
-     - 0.17 uA/mV
-     - 3.6 mV
+   * - mirror copy resistors
+     - 9.1 ohm
+     - 0.04 uA
+     - 0.06 uA
+     - with the copies
+   * - loads, 3 x 4/0.5 a side
+     - 3.38 mV
+     - 0.80 uA
+     - 0.94 uA
      - 0.6 uA
-   * - latch PMOS (8/0.35)
-     - 0.035 uA/mV
-     - 9.2 mV
-     - 0.3 uA
-   * - latch NMOS (16/0.35)
-     - 0.11 uA/mV
-     - 2.5 mV
-     - 0.3 uA
-   * - P1, P2, pass devices, load switches, precharge, output inverters
-     - below 0.006 uA/mV
+   * - separation, 8/0.35
+     - 4.61 mV
+     - 0.38 uA
+     - 0.38 uA
+     - 0.4 uA
+   * - latch NMOS, 16/0.35
+     - 3.26 mV
+     - 0.21 uA
+     - 0.20 uA
+     - 0.3 uA with the PMOS
+   * - latch PMOS, 8/0.35
+     - 9.20 mV
+     - 0.16 uA
+     - 0.20 uA
      -
-     - below 0.1 uA
+   * - P1, P2, 32/0.35
+     - 4.60 mV
+     - 0.19 uA
+     - 0.17 uA
+     -
+   * - P1, P2 resistors
+     - 11.0 ohm
+     - 0.02 uA
+     - 0.02 uA
+     -
+   * - read pass devices, 24/0.35
+     - 5.31 mV
+     - 0.10 uA
+     - 0.09 uA
+     -
+   * - root sum of squares
+     -
+     - 1.11 uA
+     - 1.26 uA
+     - 1.45 uA
 
-The quadrature sum is 2.6 uA, against 2.49 uA measured by the offset
-bench at ss_cold in the reference run. The offset budget does not close.
-The offset bench gives 2.49 to 3.35 uA over the corners, the largest at
-ff_hot, where the loads carry 2.7 times the cell current, so the sense
-margin is 0.88 against 1.0. N1 against N2 is the largest share. Near weak
-inversion at L = 0.35 um a wider N1 raises its own gm/ID, so widening
-gains little, and doubling N1 and the mirror copies made the measured
-sigma worse, because the data lines then had not settled when SEN rose.
+The loads are the one pair over budget. Their share is the loads' own
+gm times their threshold mismatch and enters at the bit line as a
+current, so no change in the conveyor or the latch reduces it. It
+follows the load current and the loads' gm/ID, both set in the column
+select. The other pairs are within their shares at both corners, and the
+shares of P1 and P2 and of the pass devices, near zero before, are now
+about 0.1 to 0.2 uA each, as the degeneration raises the conveyor's
+input resistance.
+
+4.4 Offset at each corner
+-------------------------
+
+The offset bench's figures at 30 samples are below, from one run of
+``signoff sim signoff/readpath.toml offset --schematic --samples 30``
+at the five corners on 2026-12-25. The run took 13.9 minutes on two
+cores, 11 s a sample, as before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - load over cell
+     - mean
+     - sigma
+     - first circuit, sigma
+   * - tt
+     - 2.03
+     - -0.19 uA
+     - 1.68 uA
+     - 3.12 uA
+   * - ss_cold
+     - 1.55
+     - -0.03 uA
+     - 1.21 uA
+     - 2.49 uA
+   * - ff_hot
+     - 2.71
+     - -0.21 uA
+     - 1.95 uA
+     - 3.35 uA
+   * - sf_cold
+     - 1.37
+     - -0.26 uA
+     - 1.36 uA
+     -
+   * - fs_cold
+     - 1.77
+     - 0.51 uA
+     - 1.63 uA
+     -
+
+The mean is within 1 uA at every corner. The sigma is within 1.5 uA at
+ss_cold and sf_cold, where the load current is near the replica's final
+1.35 times the cell, and above it at tt, ff_hot and fs_cold, where the
+load current is 1.8 to 2.7 times the cell. A trial with the replica
+diode widened in a copy of the column select, outside the project's
+netlists, so that the load current was 1.36 times the cell at tt and
+1.35 times at ff_hot, gave a sigma of 1.31 uA at tt and 1.23 uA at
+ff_hot, with means of -0.14 and -0.09 uA (30 samples each, 2026-12-25).
+
+4.5 Conveyor and delay
+----------------------
+
+The conveyor bench gives the input resistance at the read point, at
+balance with no word selected, and each device's margin to saturation.
+The figures below are from one run at the five corners on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rin, read point
+     - rin, balance
+     - P1 margin
+     - load margin
+   * - tt
+     - 2705 ohm
+     - 2096 ohm
+     - 230 mV
+     - 444 mV
+   * - ss_cold
+     - 3235 ohm
+     - 1906 ohm
+     - 458 mV
+     - 179 mV
+   * - ff_hot
+     - 3118 ohm
+     - 2574 ohm
+     - 16 mV
+     - 694 mV
+   * - sf_cold
+     - 3264 ohm
+     - 1650 ohm
+     - 495 mV
+     - 171 mV
+   * - fs_cold
+     - 3131 ohm
+     - 2236 ohm
+     - 212 mV
+     - 323 mV
+
+The delay bench, with 10 uA applied against the read, gives SEN to DOUT
+of 1.435 ns at ss_cold against 1.5 ns (1.371 ns for the first circuit),
+and 1.083, 0.771 and 0.600 ns at sf_cold, tt and ff_hot. The energy
+bench gives 2.420 pJ a read at tt, against 2.424 pJ for the first
+circuit run on the same day.
+
+4.6 Noise
+---------
+
+``make noise`` runs ``benches/noise.sp`` through ``scripts/noise.py``
+at ss_cold. The deck holds the read point in DC (word 0 selected, CL
+high, SEN low), takes the noise of DL against DLB, which drives the
+mirror copies, and refers it to a current source at BL. The
+input-referred noise current is the integrated output noise divided by
+the low-frequency gain, so the conveyor's own bandwidth limits it. The
+copies carry no current while SEN is low, so their noise and that of
+their resistors is added from N1's operating point over the same noise
+bandwidth. ngspice has no periodic noise analysis, so the figures below
+are an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - ss_cold, nominal
+   * - gain from BL to DL - DLB
+     - 3.87 kohm
+   * - noise bandwidth
+     - 180 MHz
+   * - conveyor, loads, pass devices and cells
+     - 81 nA rms
+   * - of which the conveyor's four poly resistors
+     - 43 nA rms
+   * - mirror copies and their resistors
+     - 26 nA rms
+   * - total, referred to BL
+     - 85 nA rms
+
+The poly resistors make thermal noise in ngspice (about a quarter of the
+conveyor's noise power), so their noise is counted. The total is below
+a tenth of the offset's sigma.
 
 5 Wake, sleep and energy
 ========================

@@ -42,3 +42,7 @@ with kit resistors, which costs headroom at ss_cold; to make the replica
 track the cell over supply, since at ff_hot the loads run at 2.7 times
 the cell and every pair's share grows with them; and to find which of
 the speed changes undid the gain of the wider latch pair.
+
+Matched degeneration with poly resistors then brought sigma to 1.21 uA
+at ss_cold and 1.95 uA at ff_hot. The corners still above 1.5 uA are
+described in the note "Offset sigma above 1.5 uA at three corners".
