@@ -425,6 +425,11 @@ and 1.083, 0.771 and 0.600 ns at sf_cold, tt and ff_hot. The energy
 bench gives 2.420 pJ a read at tt, against 2.424 pJ for the first
 circuit run on the same day.
 
+The degeneration slows the settling of the data lines, and with them of
+the bit lines, after CL. The read bench's largest BL - BLB while sensing
+rose from 53.6 to 145.4 mV at ss_cold, in the first read after waking,
+as the note "Bit-line difference doubled by degeneration" describes.
+
 4.6 Noise
 ---------
 
