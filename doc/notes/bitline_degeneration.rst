@@ -10,7 +10,7 @@ Failure
 
 With the source resistors of the conveyor and the mirror copies, the
 read bench's largest BL - BLB while sensing rose from 53.6 to 145.4 mV at
-ss_cold and from 62.1 to 140.0 mV at sf_cold, against 50 mV. It is 74.9
+ss_cold and from 62.1 to 140.0 mV at sf_cold, against 50 mV. It is 75.3
 mV at ff_hot and 60.7 mV at tt. All 32 reads stay correct at ss_cold,
 sf_cold, tt and ff_hot.
 
