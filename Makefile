@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: build read test pytest signoff gmid column layout png crossings clean
+.PHONY: build read test pytest signoff gmid column layout png crossings sensitivity noise clean
 
 # --------------------------------------------------------------
 # Build
@@ -46,6 +46,20 @@ read: build
 
 crossings: build
 	$(PYTHON) scripts/crossings.py --out build/crossings --doc doc/crossings.rst
+
+# --------------------------------------------------------------
+# Offset shares and noise, nominal models
+# --------------------------------------------------------------
+
+SENSITIVITY_CORNERS ?= ss_cold sf_cold
+
+sensitivity: build
+	@for corner in $(SENSITIVITY_CORNERS); do \
+	    $(PYTHON) scripts/sensitivity.py --corner $$corner || exit 1; \
+	done
+
+noise: build
+	$(PYTHON) scripts/noise.py --corner ss_cold
 
 # --------------------------------------------------------------
 # Tests
