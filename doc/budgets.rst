@@ -114,15 +114,14 @@ replica's drain sits at VB, which rises with the supply, while the bit
 line is set by the conveyor's gate voltages.
 
 The replica was then rebuilt so that it follows the cell over supply.
-A replica cell of eight of the cell's access devices in series draws an
-eighth of the cell current from a low-Vt PMOS diode, and an lvt NMOS
-cascode holds its drain at the level of a replica of the conveyor's P2
-and N2 stack, which also sets the bit-line clamp. At 1.62 V the cascode
-runs out of headroom and the drain sits about 0.3 V below the bit line,
-where the cell current no longer depends on it. The sensed current is
-mirrored through an NMOS pair into the VB diode, whose drain is held near
-the loads' drain voltage. The cell bench (schematic, 2026-12-25) gives
-the figures below.
+A replica cell of two of the cell's access devices in series draws half
+the cell current from a low-Vt PMOS diode, and an lvt NMOS cascode holds
+its drain at the level of a replica of the conveyor's P2 and N2 stack,
+which also sets the bit-line clamp. At 1.62 V the cascode runs out of
+headroom and the drain sits about 0.4 V below the bit line. The sensed
+current is mirrored through an NMOS pair into the VB diode, whose drain
+is held near the loads' drain voltage. The cell bench (schematic,
+2026-12-25) gives the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -134,19 +133,19 @@ the figures below.
      - bit-line level
    * - tt
      - 19.8 uA
-     - 27.8 uA
+     - 28.0 uA
      - 1.41
-     - 0.802 V
+     - 0.804 V
    * - ss_cold
      - 17.6 uA
-     - 22.7 uA
-     - 1.29
-     - 1.063 V
+     - 23.4 uA
+     - 1.33
+     - 1.070 V
    * - ff_hot
-     - 17.6 uA
-     - 26.1 uA
-     - 1.49
-     - 0.569 V
+     - 17.3 uA
+     - 24.9 uA
+     - 1.44
+     - 0.559 V
    * - sf_cold
      - 23.0 uA
      - 28.6 uA
@@ -154,19 +153,29 @@ the figures below.
      - 1.058 V
    * - fs_cold
      - 18.7 uA
-     - 24.8 uA
-     - 1.33
-     - 0.847 V
+     - 26.3 uA
+     - 1.40
+     - 0.861 V
 
-The ratio now holds between 1.2 and 1.5 at every corner, with about
-0.015 of margin at ff_hot and 0.04 at sf_cold. At ff_hot the lower load
-current lowers the bit line to 0.57 V, where the cell's access device is
-in triode, so the cell current falls to 17.6 uA there. The replica
-branches draw about 17 uA at tt for the whole read (reference 3.3 uA,
-replica cell 2.6 uA, mirror 2.3 uA, VB diode 9.0 uA), and the clamp about
-3 uA while CL is low. The replica start bench gives VB 205 mV below its
-settled value 2.5 ns after SLEEP falls at ss_cold and 168 mV at
-sf_cold (``doc/notes/replica_start.rst``).
+The ratio holds between 1.2 and 1.5 at every corner, with about 0.04 of
+margin at sf_cold and 0.06 at ff_hot. At ff_hot the lower load current
+lowers the bit line to 0.56 V, where the cell's access device is in
+triode, so the cell current falls to 17.3 uA there. The replica branches
+draw about 24 uA at tt for the whole read (reference 3.3 uA, replica
+cell 9.0 uA, mirror 2.3 uA, VB diode 9.0 uA), and the clamp about 3 uA
+while CL is low.
+
+On waking, four more replica units at the same current density run from
+SLEEP falling to the first CL edge, so that VB settles by that edge. The
+replica start bench gives VB 14.1 mV below its settled value at the first
+CL edge at ss_cold and 20.4 mV at sf_cold, against 4 mV, and within 3 mV
+by the SEN edge (``doc/notes/replica_start.rst``). The wake bench gives a
+step of 4.41 mV (ss_cold) and 9.76 mV (sf_cold) between a wait of 0 and
+a wait of 7, against 4 mV. Both rows stay open. The sleep bench gives
+38.1 nA at ff_hot. The half-cell replica raises the energy bench at tt
+from 2.42 to 2.55 pJ, and the swing of VB after the handover raises the
+read bench's bit-line difference at sf_cold from 114 to 204 mV in the
+first read after waking.
 
 4 Offset
 ========
