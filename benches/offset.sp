@@ -26,8 +26,13 @@ vdin din   0 0
 xdut 0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cl we din sen sleep dout vdda vdd vss vssa readpath
 cdout dout 0 5f
 
-* injected sink at BL; a positive value pulls BL like a cell holding 0
-iinj xdut.bl 0 dc 0
+* injected sink at BL while CL is high; a positive value pulls BL like a
+* cell holding 0
+* An offset draws no current from an idle column, so the injection
+* follows CL and does not pull the clamped bit lines between reads.
+* Its value is the voltage of vinj, in amperes per volt.
+vinj inj 0 dc 0
+binj xdut.bl 0 i = v(inj) * max(0, min(1, v(cl) / {vdd}))
 
 .include $ROOT/benches/preset_cells.inc
 .ic v(xdut.vvdd)={vdd}
@@ -44,7 +49,7 @@ let hi = 30u
 let step = 0
 while step < 10
   let mid = (lo + hi) / 2
-  alter iinj dc = mid
+  alter vinj dc = mid
   tran 20p 18n
   meas tran vsupply find v(vdd) at=1n
   meas tran dtest find v(dout) at=17.4n
