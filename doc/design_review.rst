@@ -204,3 +204,93 @@ that covers it.
      - Halves the latch pair's share of the offset and the latch's
        discharge time.
      - offset and delay benches
+
+4 Findings of the review of the first circuit and of revision 2
+=================================================================
+
+The whole first circuit and the revised plan were reviewed again. The
+findings below name the failing case, the fix taken and the row or run
+that covers it. Figures are from the final sign-off run of 2026-12-25
+named in the README unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - DR-13
+     - The delay row was met under 10 uA of applied offset, below the
+       measured 6 sigma of 15 uA at ss_cold.
+     - blocker
+     - The applied current is the mean plus six sigma. Project rows hold
+       the mean within 1 uA and sigma within 1.5 uA at every corner, so
+       10 uA covers it. The current follows the word line of the measured
+       read, because an offset draws no current from an idle column.
+     - ``delay`` at ss_cold; ``offset_mean`` and ``offset_sigma`` at every
+       corner (30 samples).
+   * - DR-14
+     - The load current ran 1.37 to 2.71 times the cell current, because
+       the replica's access drain sat at VB.
+     - major
+     - The replica cell draws from a low-Vt PMOS diode through a cascode
+       held at the bit-line level of a conveyor-stack reference, and is
+       mirrored into the VB diode.
+     - ``load_to_cell`` (1.2 to 1.5) at every corner.
+   * - DR-15
+     - The bit lines swung 0.5 V in common mode at every CL edge.
+     - major
+     - A clamp holds BL and BLB at a reference level while the path is
+       awake and CL and WE are low. RBL and RBLB rest at VDDA in sleep.
+     - ``bitline_difference`` at every corner; see the bit-line notes.
+   * - DR-16
+     - The offset shares ran in weak inversion and settled too slowly.
+     - major
+     - N1, N2, P1, P2 and the mirror copies carry matched kit poly
+       resistors (gm R about 1.4), budgeted pair by pair.
+     - ``offset_sigma`` at every corner; ``make sensitivity``.
+   * - DR-17
+     - The applied-offset row ran at tt only.
+     - minor
+     - Replaced by ``offset_mean`` and ``offset_sigma`` at every corner.
+     - those rows.
+   * - DR-18
+     - DOUT dips below VSS and rises above VDD through the driver's
+       gate-drain capacitance at SEN edges.
+     - minor
+     - The DOUT driver keeps its slowed gate edge, and the read bench
+       judges DOUT only against moves of 10% of VDD the wrong way.
+     - ``function`` at every corner.
+   * - DR-19
+     - A replica at the bit-line level needs a loop or an equivalent
+       structure with its start-up and settling shown.
+     - major
+     - No loop is used. The replica is open-loop, with a wake boost of
+       four matched replica units from SLEEP falling to the first CL
+       edge, and two off devices or one off plain-Vt device in every
+       sleep path.
+     - ``replica_start`` and ``bias_settled_at_wake`` at ss_cold and
+       sf_cold; ``load_to_cell``; ``sleep_current``.
+   * - DR-20
+     - Degeneration of N1 and N2 alone would make the conveyor latch at
+       balance, unseen by the row at the read point.
+     - major
+     - P1 and P2 carry the same resistors as N1 and N2.
+     - ``conveyor_balance`` (rin at balance, no word selected) and
+       ``conveyor_stability`` at every corner.
+   * - DR-21
+     - The energy row left out the charge of the IP's own input pins.
+     - major
+     - The energy bench counts the charge that the drivers push into CL,
+       SEN, SLEEP, WE, DIN and the word lines through 0 V sense sources.
+     - ``energy`` at tt (``pins_share_pj``).
+   * - DR-22
+     - A header at a fifth of its width would still pass the wake row.
+     - minor
+     - Project row on VVDD's rise to 95% within 2 ns, and the planted
+       header fault aimed at it.
+     - ``vvdd_rise`` at ss_cold and sf_cold; the header fault in
+       ``signoff/readpath.toml``.
