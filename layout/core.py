@@ -514,9 +514,12 @@ RESISTORS = {
     "sky130_fd_pr__res_high_po_0p35": (0.35, [0.0],            [0.0],                      0.125),
     "sky130_fd_pr__res_high_po_0p69": (0.69, [0.0],            [-0.18, 0.18],              0.295),
     "sky130_fd_pr__res_high_po_1p41": (1.41, [-0.355, 0.355],  [-0.54, -0.18, 0.18, 0.54], 0.655),
+    "sky130_fd_pr__res_high_po_2p85": (2.85, [-1.065, -0.355, 0.355, 1.065],
+                                       [-1.26, -0.9, -0.54, -0.18, 0.18, 0.54, 0.9, 1.26],  1.405),
 }
 RESISTOR_HEAD = 2.08    # poly past each end of the body
 RESISTOR_SLOT = 2.0     # licon slot along the head
+RESISTOR_GAP  = 0.48    # poly to poly in a row, as the kit's generator spaces an array
 
 # Magic reads the body as l less 0.16 um under the head contacts and holds that to
 # 0.35 um (P+ poly.1a), so the kit's own l = 0.5 fails there; l starts at 0.51.
@@ -564,6 +567,40 @@ def resistor(sheet, model, x, y, l, ends, along="y"):
         middle = sign * (l / 2 + 1.0)
         heads.append((x, y + middle) if along == "y" else (x + middle, y))
     return heads
+
+
+def resistor_row(sheet, model, x, y, l, rows):
+    """Resistors of one model and l, bodies along x, stacked from y up at the kit generator's pitch.
+
+    rows holds the nets of each resistor's left and right heads, bottom first. Every head is
+    kept as a track of its net, so that link() can drop a met2 column onto it. Returns the
+    heads of each resistor.
+    """
+    w = RESISTORS[model][0]
+    pitch = w + RESISTOR_GAP
+    reach_end = l / 2 + RESISTOR_HEAD
+    heads = []
+    for index, ends in enumerate(rows):
+        centre = y + index * pitch
+        pair = resistor(sheet, model, x, centre, l, ends, along="x")
+        for sign, net in zip((-1, 1), ends):
+            low, high = sorted((x + sign * (l / 2 - 0.055), x + sign * (l / 2 + 2.05)))
+            sheet.tracks.setdefault(net, []).append((snap(centre), snap(low), snap(high)))
+        heads.append(pair)
+
+    # The resistors' own RPM and P+ implant leave slivers between neighbours, so
+    # one of each covers the row.
+    top = y + (len(rows) - 1) * pitch
+    margin = max(0.635, w / 2 + 0.2)
+    sheet.rect(RPM, x - reach_end - 0.2, y - margin, x + reach_end + 0.2, top + margin)
+    sheet.rect(PSDM, x - reach_end - 0.11, y - w / 2 - 0.11, x + reach_end + 0.11, top + w / 2 + 0.11)
+    return heads
+
+
+def row_height(model, count):
+    """Height of a resistor_row of count resistors, RPM edge to RPM edge."""
+    w = RESISTORS[model][0]
+    return (count - 1) * (w + RESISTOR_GAP) + 2 * max(0.635, w / 2 + 0.2)
 
 
 # --------------------------------------------------------------
