@@ -366,25 +366,32 @@ def column(sheet, rows, y, x0, x1, band):
     return placed
 
 
-def bands(sheet, plan, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD"):
+def bands(sheet, plan, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD",
+          nets_upper=()):
     """Tracks of a cell with an NMOS row under a PMOS row: {side: {net: y}} and the rows' gate-side edges.
 
-    S/D tracks start over their own diffusion, so short lists cost no height.
+    S/D tracks start over their own diffusion, so short lists cost no height. Nets in
+    nets_upper get a second track of the channel, above the first, for the PMOS row.
     """
-    low, mid, high = (ranks(plan, band, nets) for band, nets in
-                      (("low", nets_n), ("mid", nets_mid), ("high", nets_p)))
+    low, mid, upper, high = (ranks(plan, band, nets) for band, nets in
+                             (("low", nets_n), ("mid", nets_mid), ("upper", nets_upper), ("high", nets_p)))
     rail_n = bottom + 0.3
     n_top = max(rail_n + 0.5 + n_height, rail_n + 0.55 + 0.3 + (height(low) - 1) * TIGHT if low else 0)
     low = column(sheet, low, n_top - 0.3 - (height(low) - 1) * TIGHT, x0, x1, "low")
     y = n_top + n_reach + 0.35
+    rows_mid, rows_upper = height(mid), height(upper)
     mid = column(sheet, mid, y, x0, x1, "mid")
-    yd_p = y + (height(mid) - 1) * TIGHT + 0.35 + p_reach
+    y += (rows_mid - 1) * TIGHT
+    if upper:
+        upper = column(sheet, upper, y + TIGHT, x0, x1, "upper")
+        y += rows_upper * TIGHT
+    yd_p = y + 0.35 + p_reach
     high = column(sheet, high, yd_p + 0.3, x0, x1, "high")
     rail_p = max([ty + 0.55 for ty in high.values()] + [yd_p + p_height + 0.5])
     low["VSS"], high[well] = rail_n, rail_p
     for net, y in (("VSS", rail_n), (well, rail_p)):
         sheet.rails.add((net, snap(y)))
-    return {"low": low, "mid": mid, "high": high}, n_top, yd_p
+    return {"low": low, "mid": mid, "upper": upper, "high": high}, n_top, yd_p
 
 
 def rails(sheet, tracks, width, well="VDD"):
@@ -682,27 +689,12 @@ def output_latch(plan=None, reserve=None, shift=0.0):
 # Current latch
 # --------------------------------------------------------------
 
-def common_centroid(pattern, unit, drains, gates, source):
-    """S/D nets and gates of one diffusion in the order of pattern ("ABBA"), with a dummy at each end.
-
-    unit is the number of fingers of a letter; sources are shared, so the dummies are
-    tied to the source and dropped as shorted devices.
-    """
-    nets, fingers = [source, source], [(source, None)]
-    for letter in pattern:
-        for index in range(unit):
-            fingers.append((gates[letter], None))
-            nets.append(drains[letter] if index % 2 == 0 else source)
-    nets.append(source)
-    fingers.append((source, None))
-    return nets, fingers
-
-
 LATCH = {
     "l":            0.35,
-    "mirror_w":     5.0,         # xma, xmb: 16 fingers each
+    "mirror_w":     5.0,         # xma, xmb: 16 fingers each, ABBAABBA
     "mirror_unit":  4,
-    "mirror_order": "ABBAABBA",
+    "resistor":     "sky130_fd_pr__res_high_po_2p85",
+    "resistor_l":   6.65,
     "cross_n_w":    4.0,         # xna, xnb: 4 fingers each
     "cross_n_unit": 2,
     "separation_w": 4.0,         # xsa, xsb: 2 fingers each
@@ -717,10 +709,14 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     sheet = Sheet("current_latch", reserve, plan is None)
 
     # vertical plan
-    rail_n = 0.3
-    y_mirror = 0.8
+    # The copies' source resistors lie in a row under the mirror.
+    model, length = size["resistor"], size["resistor_l"]
+    margin = max(0.635, RESISTORS[model][0] / 2 + 0.2)
+    y_resistor = RAIL / 2 + margin
+    rail_n = RAIL + row_height(model, 2) + 0.5
+    y_mirror = rail_n + 0.5
     mirror_top = y_mirror + size["mirror_w"]
-    drains = column(sheet, ranks(plan, "drains", ["XA", "XB"]), y_mirror + 0.3, 0, 80, "drains")
+    drains = column(sheet, ranks(plan, "drains", ["XA", "XB", "SMA", "SMB"]), y_mirror + 0.3, 0, 80, "drains")
     inputs = column(sheet, ranks(plan, "inputs", ["DL", "DLB"]), mirror_top + reach() + 0.35, 0, 80, "inputs")
     # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
     # substrate rail runs between the mirror's gates and that row.
@@ -741,11 +737,17 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     inputs["VSS"] = sources["VSS"] = rail_mid
     supply["VDD"] = rail_p
 
-    # mirror copies, common centroid on one diffusion
-    nets, gates = common_centroid(size["mirror_order"], size["mirror_unit"],
-                                  {"A": "XA", "B": "XB"}, {"A": "DL", "B": "DLB"}, "VSS")
-    right_mirror, _ = row(sheet, 0.2, mirror_top, False,
-                          [(size["mirror_w"], [(g, L) for g, _ in gates], nets, True, None)], drains, inputs, "n")
+    # mirror copies in common centroid, each run of one letter an island on its own source
+    unit, w = size["mirror_unit"], size["mirror_w"]
+
+    def copy(drain, source, gate, fingers):
+        return (w, [(gate, L)] * fingers, [source if index % 2 == 0 else drain for index in range(fingers + 1)],
+                True, None)
+
+    letters = {"A": ("XA", "SMA", "DL"), "B": ("XB", "SMB", "DLB")}
+    end = (w, [("VSS", L)], ["VSS", "VSS"], True, None)
+    islands = [copy(*letters[letter], unit * count) for letter, count in (("A", 1), ("B", 2), ("A", 2), ("B", 2), ("A", 1))]
+    right_mirror, _ = row(sheet, 0.2, mirror_top, False, [end] + islands + [end], drains, inputs, "n")
 
     # separation, cross-coupled NMOS in ABBA islands, outputs, SEN buffer
     # Drains of the pair sit between split heads, so A and AB cross to the gate channel.
@@ -778,7 +780,7 @@ def current_latch(plan=None, reserve=None, shift=0.0):
              (1.0, [("SENI", L)] * 2, ["A", "VVDD", "AB"], True, "VDD"),
              (1.0, [("SENI", L)], ["A", "AB"], True, "VDD"),
              (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
-             (2.0, [("SENB", 0.25)] * 2, ["SENI", "VDD", "SENI"], False, "VDD")]
+             (1.75, [("SENB", 0.25)] * 4, ["SENI", "VDD", "SENI", "VDD", "SENI"], False, "VDD")]
     edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
     right_p, _ = row(sheet, edge + GROUP_GAP + shift, yd_p, True, right, supply, latch, "p")
 
@@ -786,6 +788,16 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     sheet.rail("VSS", rail_n, 0, width, "ptap")
     sheet.rail("VSS", rail_mid, 0, width, "ptap")
     sheet.rail("VDD", rail_p, 0, width, "ntap")
+
+    # source resistors, the copies' ends tied to their tracks by met2, the far ends to the rail
+    heads = resistor_row(sheet, model, snap(width / 2), y_resistor, length, [("SMA", "VSS"), ("SMB", "VSS")])
+    ends = [hy for _, (_, hy) in heads]
+    far = heads[0][1][0]
+    sheet.rect(MET1, far - 0.8, min(ends), far + 0.8, rail_n, "VSS")
+    near = heads[0][0][0] - 0.85
+    for net, x in (("SMA", near), ("SMB", near + 0.55)):
+        sheet.use(net, x, drains[net])
+        sheet.link(net, x)
 
     sheet.link("XA")
     sheet.link("XB")
@@ -805,81 +817,126 @@ def current_latch(plan=None, reserve=None, shift=0.0):
 # Conveyor
 # --------------------------------------------------------------
 
-def conveyor():
-    L = 0.35
-    sink_w, sink_pattern = 5.0, "ABBAABBA"     # xn1, xn2: 8 fingers of 5 um each
-    pair_w, pair_fingers = 8.0, 4              # xp1, xp2: 8 fingers of 8 um each, wells apart
-    foot_w = 5.0                               # xfa, xfb: 2 fingers of 5 um
-    width = 25.9
+CONVEYOR = {
+    "l":            0.35,
+    "sink_w":       5.0,         # xn1, xn2: 8 fingers each, ABBAABBA
+    "pair_w":       8.0,         # xp1, xp2: 4 fingers each, P1 either side of P2
+    "pair_fingers": 2,
+    "foot_w":       5.0,         # xfa, xfb: 2 fingers each
+    "resistor":     "sky130_fd_pr__res_high_po_2p85",
+    "resistor_l":   14.5,
+}
 
-    sheet = Sheet("conveyor")
+
+def conveyor(plan=None, reserve=None, shift=0.0):
+    size = CONVEYOR
+    L = size["l"]
+    model, length = size["resistor"], size["resistor_l"]
+    sheet = Sheet("conveyor", reserve, plan is None)
 
     # vertical plan
-    rail_n = 0.3
-    y_n = 0.8
-    low = stacked(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
-    low["VSS"] = rail_n
-    n_top = y_n + sink_w
-    mid_n = stacked(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach() + 0.35, 0, width)
-    mid_p = stacked(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
-    y_p = mid_p["SLB"] + 0.35 + reach()
-    high = stacked(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
-    rail_p = y_p + pair_w + 0.5
-    for net in ("RBL", "RBLB", "VDD"):
-        high[net] = rail_p
+    # The source resistors lie in a row under the transistors, between two substrate rails.
+    rail_low = 0.3
+    order = [("VSS", "VSS"), ("SN1", "FA"), ("RBL", "SP1"), ("RBLB", "SP2"), ("SN2", "FB"), ("VSS", "VSS")]
+    y_resistor = rail_low + RAIL / 2 + 0.5 + max(0.635, RESISTORS[model][0] / 2 + 0.2)
+    bottom = rail_low + RAIL / 2 + 0.5 + row_height(model, len(order)) + 0.5 + RAIL / 2 - 0.3
+    tracks, n_top, yd_p = bands(
+        sheet, plan, 0, 60, bottom,
+        nets_n=["SN1", "SN2", "FA", "FB"],
+        nets_mid=["DL", "DLB", "VPRE", "PE", "SLEEP", "CL", "SLB", "VB"],
+        nets_p=["SP1", "SP2"], nets_upper=["DL", "DLB"],
+        n_height=size["sink_w"], p_height=size["pair_w"], n_reach=reach(), p_reach=reach())
+    channel_p = dict(tracks["mid"], **tracks["upper"])
+    rail_n, rail_p = tracks["low"]["VSS"], tracks["high"]["VDD"]
+    supply = dict(tracks["high"], SP1=rail_p, SP2=rail_p)
+    for net in ("SP1", "SP2"):
         sheet.rails.add((net, snap(rail_p)))
-    sheet.rail("VSS", rail_n, 0, width, "ptap")
 
     # diode sinks in common centroid, dummies apart, feet and preset
+    # Drains of the sinks and of P1 and P2 cross to the gate channel. A data line
+    # from one row would meet the other line from the other row beside it, so each
+    # row has its own track of DL and DLB, the PMOS row's above the NMOS row's.
+    sink_w = size["sink_w"]
     dummy = (sink_w, [("VSS", L)], ["VSS", "VSS"], True, None)
-    units = {"A": (sink_w, [("DL", L)] * 2, ["FA", "DL", "FA"], True, None),
-             "AA": (sink_w, [("DL", L)] * 4, ["FA", "DL", "FA", "DL", "FA"], True, None),
-             "B": (sink_w, [("DLB", L)] * 2, ["FB", "DLB", "FB"], True, None),
-             "BB": (sink_w, [("DLB", L)] * 4, ["FB", "DLB", "FB", "DLB", "FB"], True, None)}
-    islands = ["A", "BB", "AA", "BB", "A"] if sink_pattern == "ABBAABBA" else ["A", "BB", "A"]
-    # the preset sits next to the sinks to keep the data lines short
-    groups = [dummy] + [units[name] for name in islands] + [dummy] + [
+
+    def sink(gate, source, fingers):
+        return (sink_w, [(gate, L)] * fingers, [source if index % 2 == 0 else gate for index in range(fingers + 1)],
+                True, None)
+
+    islands = [sink("DL", "SN1", 2), sink("DLB", "SN2", 4), sink("DL", "SN1", 4), sink("DLB", "SN2", 4),
+               sink("DL", "SN1", 2)]
+    foot_w = size["foot_w"]
+    groups = [dummy] + islands + [dummy] + [
         (2.5, [("VPRE", L)] * 2, ["VSS", "VPRE", "VSS"], True, None),
         (1.0, [("PE", 0.15)] * 2, ["DL", "VPRE", "DLB"], False, None),
         (0.5, [("SLEEP", 0.15), ("CL", 0.15), ("SLEEP", 0.15)], ["SLB", "VSS", "PE", "VSS"], False, None),
         (foot_w, [("CL", 0.15)] * 2, ["FA", "VSS", "FA"], False, None),
         (foot_w, [("CL", 0.15)] * 2, ["FB", "VSS", "FB"], False, None),
     ]
-    row(sheet, 0.2, n_top, False, groups, low, mid_n, "n")
+    right_n, _ = row(sheet, 0.2, n_top, False, groups, tracks["low"], tracks["mid"], "n")
 
     # cross-coupled pair: P1 either side of P2, each in a well on its own source
     def pair(source, drain, gate, fingers, well):
         nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-        return (pair_w, [(gate, L)] * fingers, nets, True, well)
+        return (size["pair_w"], [(gate, L)] * fingers, nets, True, well)
 
-    groups = [pair("RBL", "DL", "DLB", pair_fingers, "RBL:left"),
-              pair("RBLB", "DLB", "DL", 2 * pair_fingers, "RBLB"),
-              pair("RBL", "DL", "DLB", pair_fingers, "RBL:right"),
+    fingers = size["pair_fingers"]
+    groups = [pair("SP1", "DL", "DLB", fingers, "SP1:left"),
+              pair("SP2", "DLB", "DL", 2 * fingers, "SP2"),
+              pair("SP1", "DL", "DLB", fingers, "SP1:right"),
               (0.5, [("SLB", 0.25)] * 2, ["DL", "VDD", "DLB"], False, "VDD"),
               (1.0, [("SLEEP", 0.25), ("SLEEP", 0.25), ("VB", 0.5)], ["SLB", "VDD", None, "VPRE"], False, "VDD"),
               (2.0, [("CL", 0.25), ("SLEEP", 0.25)], ["VDD", None, "PE"], False, "VDD")]
-    _, spans = row(sheet, 0.2, y_p, True, groups, high, mid_p, "p")
-    for (x0, x1), net, well in zip(spans[:3], ["RBL", "RBLB", "RBL"], ["RBL:left", "RBLB", "RBL:right"]):
+    right_p, spans = row(sheet, 0.2 + shift, yd_p, True, groups, supply, channel_p, "p")
+    width = snap(max(right_n, right_p) + 0.2)
+
+    # rails
+    sheet.rail("VSS", rail_low, 0, width, "ptap")
+    sheet.rail("VSS", rail_n, 0, width, "ptap")
+    for (x0, x1), net, well in zip(spans[:3], ["SP1", "SP2", "SP1"], ["SP1:left", "SP2", "SP1:right"]):
         sheet.rail(net, rail_p, x0, x1, "ntap", well)
     sheet.rail("VDD", rail_p, spans[3][0], spans[-1][1], "ntap")
 
-    left, right = (spans[0][0] + spans[0][1]) / 2, (spans[2][0] + spans[2][1]) / 2
-    sheet.link("RBL", left)
-    sheet.link("RBL", right)
-    for net in ["DL", "DLB", "CL", "SLEEP", "PE", "VPRE", "SLB", "VSS"]:
-        sheet.link(net)
-    for net in ("DL", "DLB"):
-        sheet.label(net, low[net])
-    for net in ("CL", "SLEEP", "VB"):
-        sheet.label(net, mid_p[net])
-    for net, span in (("RBL", spans[0]), ("RBLB", spans[1]), ("VDD", spans[3])):
-        sheet.label(net, rail_p, span[0] + 0.3)
+    # source resistors, N1 and N2 outermost, dummies at both ends
+    centre = snap(width / 2)
+    heads = resistor_row(sheet, model, centre, y_resistor, length, order)
+    for pair_heads, y in ((heads[0], rail_low), (heads[-1], rail_n)):
+        for hx, hy in pair_heads:
+            sheet.rect(MET1, hx - 0.8, min(y, hy), hx + 0.8, max(y, hy), "VSS")
+
+    # met2 columns from the heads to their tracks
+    left = heads[0][0][0] - 1.0 + 0.2
+    right = heads[0][1][0] - 1.0 + 0.2
+    columns = [("SN1", left, tracks["low"]), ("SN2", left + 0.55, tracks["low"]),
+               ("FA", right, tracks["low"]), ("FB", right + 0.55, tracks["low"]),
+               ("SP1", right + 1.1, tracks["high"]), ("SP2", right + 1.65, tracks["high"])]
+    for net, x, band in columns:
+        sheet.use(net, x, band[net])
+        sheet.link(net, x)
+
+    # each well's rail down to its source track, clear of the columns from the heads
+    for (x0, x1), net in zip(spans[:3], ["SP1", "SP2", "SP1"]):
+        if any(x0 + 0.2 <= x <= x1 - 0.2 for name, x, _ in columns if name == net):
+            continue
+        places = [snap(x0 + 0.2 + step * 0.05) for step in range(int((x1 - x0 - 0.4) / 0.05) + 1)]
+        x = min((place for place in places if all(abs(place - other) >= 0.55 for _, other, _ in columns)),
+                key=lambda place: abs(place - (x0 + x1) / 2))
+        sheet.use(net, x, tracks["high"][net])
+        sheet.link(net, x)
+
+    sheet.link("DL")
+    sheet.link("DLB")
+    for net in ("DL", "DLB", "CL", "SLEEP", "VB"):
+        sheet.label(net, tracks["mid"][net])
+    for net, (hx, hy) in (("RBL", heads[2][0]), ("RBLB", heads[3][0])):
+        sheet.cell.add(gdstk.Label(net, (snap(hx), snap(hy)), layer=LABEL[MET1][0], texttype=LABEL[MET1][1]))
+    sheet.label("VDD", rail_p, spans[3][0] + 0.3)
     sheet.label("VSS", rail_n)
-    sheet.finish(wells={"VDD", "RBL", "RBLB"})
+    sheet.finish(wells={"VDD", "SP1", "SP2"})
     return sheet
 
 
-PACKED = {"current_latch", "header", "output_latch"}
+PACKED = {"conveyor", "current_latch", "header", "output_latch"}
 CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
 
 
