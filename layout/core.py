@@ -456,11 +456,25 @@ def pack(sheet):
     return plan, reserve
 
 
-def drawn(build, steps=40):
+def imbalance(sheet, pairs):
+    """Track beside track, in um of overlap, that one net of each pair has and the other lacks."""
+    spans = [(net, y, min(xs) - 0.2, max(xs) + 0.2) for (net, y), xs in sheet.used.items() if xs]
+
+    def beside(first, second):
+        return sum(max(0.0, min(a1, b1) - max(a0, b0))
+                   for net, ya, a0, a1 in spans if net == first
+                   for other, yb, b0, b1 in spans if other == second and 0 < abs(ya - yb) < PITCH)
+
+    nets = {net for net, _, _, _ in spans}
+    return sum(abs(beside(other, a) - beside(other, b)) for a, b in pairs for other in nets - {a, b})
+
+
+def drawn(build, steps=40, pairs=()):
     """A cell drawn twice: once to find where its contacts fall, then with its tracks packed.
 
     The PMOS row is slid right in 50 nm steps until no two straps into a channel cross;
-    of those, the one with the fewest rows is kept.
+    of those, the one with the fewest rows is kept, and among equals the one whose
+    pairs of nets have the most alike neighbours.
     """
     best = None
     for step in range(steps):
@@ -470,11 +484,14 @@ def drawn(build, steps=40):
         except ValueError:
             continue
         rows = sum(height(band) for band in plan.values())
-        if best is None or rows < best[0]:
-            best = (rows, shift, plan, reserve)
+        if best is not None and rows > best[0]:
+            continue
+        score = imbalance(build(plan, reserve, shift), pairs) if pairs else 0.0
+        if best is None or (rows, score) < best[:2]:
+            best = (rows, score, shift, plan, reserve)
     if best is None:
         raise ValueError(f"{build.__name__}: straps cross at every shift of the PMOS row")
-    _, shift, plan, reserve = best
+    _, _, shift, plan, reserve = best
     return build(plan, reserve, shift)
 
 
@@ -693,6 +710,7 @@ LATCH = {
     "l":            0.35,
     "mirror_w":     5.0,         # xma, xmb: 16 fingers each, ABBAABBA
     "mirror_unit":  4,
+    "drains":       ["SMA", "XA", "XB", "SMB"],
     "resistor":     "sky130_fd_pr__res_high_po_2p85",
     "resistor_l":   6.65,
     "cross_n_w":    4.0,         # xna, xnb: 4 fingers each
@@ -716,7 +734,10 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     rail_n = RAIL + row_height(model, 2) + 0.5
     y_mirror = rail_n + 0.5
     mirror_top = y_mirror + size["mirror_w"]
-    drains = column(sheet, ranks(plan, "drains", ["XA", "XB", "SMA", "SMB"]), y_mirror + 0.3, 0, 80, "drains")
+    # Every row of this band spans the mirror, so the rows are fixed, in the order that
+    # gives the two sides the same neighbours.
+    order = {net: rank for rank, net in enumerate(size["drains"])}
+    drains = column(sheet, order, y_mirror + 0.3, 0, 80, None)
     inputs = column(sheet, ranks(plan, "inputs", ["DL", "DLB"]), mirror_top + reach() + 0.35, 0, 80, "inputs")
     # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
     # substrate rail runs between the mirror's gates and that row.
@@ -802,6 +823,13 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     sheet.link("XA")
     sheet.link("XB")
     sheet.link("VSS", width - 0.5)
+
+    # ABBAABBA puts A at both ends, so the B rows are drawn as long as the A rows
+    # to keep the two sides' wiring equal.
+    reached = [x for net in size["drains"] for x in sheet.used[(net, snap(drains[net]))]]
+    for net in size["drains"]:
+        sheet.use(net, min(reached), drains[net])
+        sheet.use(net, max(reached), drains[net])
     for net in ("DL", "DLB"):
         sheet.label(net, inputs[net])
     for net in ("SEN", "OUT", "OUTB"):
@@ -937,6 +965,8 @@ def conveyor(plan=None, reserve=None, shift=0.0):
 
 
 PACKED = {"conveyor", "current_latch", "header", "output_latch"}
+# A weak read at ss_cold is decided by less than a femtofarad between the latch nodes.
+PAIRS = {"current_latch": [("A", "AB")]}
 CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
 
 
@@ -944,7 +974,7 @@ def main(names):
     out = Path(__file__).resolve().parent.parent / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
     for name in names or CELLS:
-        sheet = drawn(CELLS[name]) if name in PACKED else CELLS[name]()
+        sheet = drawn(CELLS[name], pairs=PAIRS.get(name, ())) if name in PACKED else CELLS[name]()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(sheet.cell)
         library.write_gds(out / f"{name}.gds")

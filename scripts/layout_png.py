@@ -14,7 +14,7 @@ CELLS = ["conveyor", "current_latch", "header", "output_latch"]
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # layers drawn, bottom to top
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (66, 44), (67, 20), (67, 44),
          (68, 20), (68, 44), (69, 20), (125, 44), (68, 5), (69, 5)}
 
 
