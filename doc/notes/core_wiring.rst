@@ -8,8 +8,7 @@ Drawn core wiring
 1 Design
 --------
 
-The current latch, the output latch and the header are drawn as an NMOS
-row under a PMOS row, and the two rows face each other across one gate
+Every cell of the core is drawn as an NMOS row under a PMOS row, and the two rows face each other across one gate
 channel. A drain whose net is also a gate net of the cell crosses into
 that channel on li, so an inverter output, a latch node or a port such
 as DOUT needs a single met1 track and no met2 column. Such a drain sits
@@ -26,16 +25,44 @@ follows those pairs, and the PMOS row is slid in 50 nm steps until such
 an order exists. The row count, and so the cell height, follows from
 the devices, so new widths and finger counts drop into the tables.
 
-The current latch keeps its matching. The mirror copies are
-one common-centroid diffusion (ABBAABBA) with a dummy at each end, and
-the cross-coupled NMOS are four islands of two fingers (ABBA) between
-two dummies. The cross-coupled PMOS repeat the NMOS islands directly
-above them, so the straps of A and AB from both rows meet on the same
-lines and never cross, and only the PMOS right of the pair slide. The
-separation devices sit beside the SEN buffer, so SENI stays short. The
-dummies of the latch row tie their gates to their own sources. A
-substrate rail still runs between the mirror and the latch row for
-the latch-up rule.
+The current latch keeps its matching. The mirror copies are drawn in
+common centroid (ABBAABBA), and every run of one letter is an island on
+its own source (SMA or SMB), with a dummy island at each end. Their
+source rows are fixed in the order SMA, XA, XB, SMB, and the B rows are
+drawn as long as the A rows, which ABBAABBA puts at both ends, so XA and
+XB carry the same wire. The two source resistors (res_high_po_2p85,
+l = 6.65 um) lie side by side under the mirror. Their outer heads are
+joined to the substrate rail with met1, and their inner heads reach the
+SMA and SMB rows through met2 columns. The cross-coupled NMOS are four
+islands of two fingers (ABBA) between two dummies. The cross-coupled
+PMOS repeat the NMOS islands directly above them, so the straps of A and
+AB from both rows meet on the same lines and never cross. Among the
+slides of the PMOS row that give the fewest tracks, the one is kept
+whose A and AB tracks have the most alike neighbours. The separation
+devices sit beside the SEN buffer, so SENI stays short, and xs2p is four
+fingers of 1.75 um. A substrate rail still runs between the mirror and
+the latch row for the latch-up rule.
+
+The conveyor has the same two rows. The diode sinks are one
+common-centroid set of islands (ABBAABBA) with a dummy at each end, and
+P1 and P2 sit above them as P1, P2, P1, each in a well on its own
+source (SP1 or SP2), with two fingers of 8 um on each side and four in
+the middle. The drains of the sinks and of P1 and P2 cross into the gate
+channel. A data line entering from one row would meet the other line
+entering from the other row beside it, so each row has its own DL and
+DLB track in the channel, the PMOS row's above the NMOS row's, and one
+met2 column joins the two tracks of each line. The preset and the foot
+switches follow the sinks in the NMOS row.
+
+The four source resistors of the conveyor (res_high_po_2p85,
+l = 14.5 um) form one row under the transistors, in the order N1, P1,
+P2, N2, so each pair is centred on the row. All have the same
+orientation, with the a terminal on the left. A dummy resistor of the
+same size lies at each end of the row with both heads on VSS, so the
+four see the same neighbours. LVS drops the dummies as shorted devices.
+A substrate rail runs on each side of the row. RBL and RBLB are labelled
+on the left heads of P1's and P2's resistors, and the other heads reach
+their tracks through met2 columns.
 
 In the output latch, D lies between the write-0 NMOS stack and the
 write-1 PMOS stack, and DB between the other two, with the holding
@@ -47,8 +74,9 @@ device is drawn as ten fingers of 3 um.
 
 All figures below were made on 2026-12-25 with `signoff run
 signoff/core.toml`, on Magic's extraction of each cell (capacitance
-only), unless the table names another run. The core rows are given in
-the table below.
+only), unless the table names another run. DRC in both decks, LVS and
+the planted latch fault passed. The core rows are given in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -59,43 +87,41 @@ the table below.
      - ss_cold
      - ff_hot
      - ss_cold, schematic
-     - ss_cold, before
    * - latch_resolve
      - 0.75 ns
-     - 0.695 ns
-     - 1.033 ns
-     - 0.553 ns
-     - 0.845 ns
-     - 1.164 ns
+     - 0.569 ns
+     - 0.775 ns
+     - 0.471 ns
+     - 0.809 ns
    * - output_latch_write
      - 0.35 ns
-     - 0.301 ns
-     - 0.454 ns
-     - 0.226 ns
+     - 0.300 ns
+     - 0.452 ns
+     - 0.225 ns
      - 0.357 ns
-     - 0.510 ns
    * - header_rail_rise
      - 2.0 ns
-     - 0.943 ns
-     - 1.285 ns
-     - 0.782 ns
-     -
+     - 0.930 ns
+     - 1.262 ns
+     - 0.772 ns
      -
    * - conveyor_input_resistance
      - above 0
-     - 1777 ohm
-     - 2519 ohm
-     - 1599 ohm
-     -
+     - 4017 ohm
+     - 3709 ohm
+     - 4813 ohm
      -
 
-The delay bench of the read path (`signoff sim signoff/readpath.toml
-delay --corner ss_cold`) gave 1.739 ns from SEN to DOUT on the
-extracted core, against 1.930 ns before and 1.371 ns on the schematics.
-The schematic figures of the latch and output latch are from `signoff
-sim` with `--schematic` on the same date.
+The schematic figures are from `signoff sim signoff/core.toml` with
+`--schematic` on the same date. The delay bench of the read path
+(`signoff sim signoff/readpath.toml delay --corner ss_cold`) gave
+2.118 ns from SEN to DOUT on the extracted core and 1.675 ns on the
+schematics.
 
-The cell sizes are listed in the table below.
+The cell sizes are listed in the table below. Their sum is 2052 um2,
+above the 1500 um2 goal. The resistors with their RPM take about
+400 um2 in the conveyor, dummies included, and 75 um2 in the current
+latch, and the islands of the mirror copies widen the latch by 3.7 um.
 
 .. list-table::
    :header-rows: 1
@@ -104,103 +130,113 @@ The cell sizes are listed in the table below.
      - width
      - height
      - area
-     - before
    * - conveyor
-     - 25.90 um
-     - 22.26 um
-     - 576.4 um2
-     - 576.4 um2
+     - 26.21 um
+     - 41.08 um
+     - 1076.6 um2
    * - current latch
-     - 22.82 um
-     - 18.43 um
-     - 420.5 um2
-     - 552.8 um2
+     - 26.54 um
+     - 25.42 um
+     - 674.5 um2
    * - header
      - 11.36 um
-     - 13.08 um
-     - 148.6 um2
-     - 116.4 um2
+     - 11.29 um
+     - 128.3 um2
    * - output latch
      - 14.06 um
-     - 12.48 um
-     - 175.5 um2
-     - 189.6 um2
+     - 12.29 um
+     - 172.9 um2
 
 3 Wiring loads
 --------------
 
 The table below gives the wiring capacitance of the nets that set the
-two stage times, summed over every coupling of the net in the
-extraction.
+two stage times and the data lines, summed over every coupling of the
+net in the extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - net
-     - before
-     - now
+     - capacitance
+   * - conveyor
+     - DL, DLB
+     - 16.0 fF, 16.8 fF
+   * - current latch
+     - DL, DLB
+     - 9.3 fF, 9.3 fF
    * - current latch
      - A, AB
-     - 13.7 fF, 12.9 fF
-     - 10.1 fF, 10.2 fF
+     - 10.1 fF, 10.6 fF
    * - current latch
      - XA, XB
-     - 13.2 fF, 11.2 fF
-     - 12.0 fF, 10.7 fF
+     - 14.4 fF, 14.2 fF
+   * - current latch
+     - SMA, SMB
+     - 14.9 fF, 13.4 fF
    * - current latch
      - SENI
-     - 9.8 fF
-     - 4.9 fF
-   * - output latch
-     - D, DB
-     - 8.2 fF, 6.1 fF
-     - 5.0 fF, 4.1 fF
-   * - output latch
-     - DX
-     - 5.0 fF
-     - 2.2 fF
-   * - output latch
-     - SENB
-     - 4.8 fF
-     - 4.0 fF
+     - 5.6 fF
 
-The extracted netlists with their wiring capacitors removed give
-0.841 ns for latch_resolve and 0.362 ns for output_latch_write at
-ss_cold, so the devices as drawn match the schematics and what remains
-is wire. Removing the capacitors of one net group at a time showed A
-and AB worth 0.13 ns of latch_resolve and SENI 0.08 ns, and DX worth
-0.07 ns of output_latch_write and D with DB 0.045 ns. About 3.5 fF of
-A's load couples to AB, mostly between the straps of the pair that
-cross the gate channel side by side.
+The data lines carried about 24 fF each inside the conveyor when they
+had four tracks across the sinks and the pair.
 
-Note that XA carries 1.3 fF more wire than XB, because the ABBAABBA
-mirror puts XA at both ends of its diffusion. A and AB differ by
-0.13 fF and have equal junctions.
+Note that a weak read at the latch bench is decided by less than a
+femtofarad of imbalance between the two sides. With the PMOS row slid
+for the fewest tracks alone, A's track ran beside SENI's and AB's did
+not, and the extracted latch resolved the wrong way at every corner.
+Removing the capacitors of A and AB, of YA and YB or of SENI from that
+netlist each restored the read. The imbalance that remains is listed in
+the table below. The latch bench reads one polarity only, so a read of
+the other value on the extracted latch has not been simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupling
+     - A side
+     - B side
+   * - to SENI (A, AB)
+     - 0.20 fF
+     - 0.53 fF
+   * - to VVDD (A, AB)
+     - 1.42 fF
+     - 0.92 fF
+   * - to VSS (YA, YB)
+     - 1.14 fF
+     - 0.41 fF
+   * - to VSS (SMA, SMB)
+     - 3.87 fF
+     - 1.50 fF
 
 4 Poly resistors
 ----------------
 
 The layout script draws the kit's high-value poly resistor
-(sky130_fd_pr__res_high_po_0p35, _0p69 and _1p41) as Magic's own
+(sky130_fd_pr__res_high_po_0p35, _0p69, _1p41 and _2p85) as Magic's own
 generator does: poly body with the resistor marker (66/13) over the
 length l, 2.08 um poly heads with a 2.0 um licon slot, li, mcon and
 met1 on each head, and P+ implant, NPC and RPM around the whole
-device. The substrate under it is the third terminal.
+device. The substrate under it is the third terminal. Resistors side by
+side are placed at the generator's pitch (0.48 um of poly between
+bodies) under one RPM and one P+ implant, because the single devices'
+layers leave slivers between neighbours that fail rpm.2 and psdm.1.
 
 Magic reads the body as l less 0.16 um and holds it to 0.35 um
 (P+ poly.1a), so l must be at least 0.51 um. The kit's generator fails
 the same rule at its default of l = 0.5. Cells of l = 0.51 and 3.0
-(0p35), 1.0 (0p69) and 2.0 (1p41) passed DRC in both decks and LVS in
-a configuration kept outside the project, and Magic extracted l as
-drawn.
+(0p35), 1.0 (0p69), 2.0 (1p41) and 0.51, 6.65 and 14.5 (2p85), and a row
+of two 2p85 resistors between two dummies, passed DRC in both decks and
+LVS in a configuration kept outside the project, and Magic extracted l
+as drawn.
 
 5 Open items
 ------------
 
-Both stage rows still miss at ss_cold, and the delay row of the read
-path misses by 0.24 ns. The schematics alone are 0.095 ns over the
-latch budget and 0.007 ns over the output latch budget, so sizing must
-close part of it. The conveyor is not redrawn yet, and DL and DLB still
-carry about 9 fF each inside the current latch and 24 fF inside the
-conveyor.
+The latch and output latch rows still miss at ss_cold, by 0.025 ns and
+0.10 ns. The schematics alone miss both at ss_cold (0.809 ns and
+0.357 ns), so sizing must close part of it. The delay row of the read
+path misses by 0.62 ns on the extracted core. The core area is 552 um2
+above its goal, and the conveyor's resistor row leaves 6.7 um of the
+cell's width unused beside it.
