@@ -366,25 +366,32 @@ def column(sheet, rows, y, x0, x1, band):
     return placed
 
 
-def bands(sheet, plan, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD"):
+def bands(sheet, plan, x0, x1, bottom, nets_n, nets_mid, nets_p, n_height, p_height, n_reach, p_reach, well="VDD",
+          nets_upper=()):
     """Tracks of a cell with an NMOS row under a PMOS row: {side: {net: y}} and the rows' gate-side edges.
 
-    S/D tracks start over their own diffusion, so short lists cost no height.
+    S/D tracks start over their own diffusion, so short lists cost no height. Nets in
+    nets_upper get a second track of the channel, above the first, for the PMOS row.
     """
-    low, mid, high = (ranks(plan, band, nets) for band, nets in
-                      (("low", nets_n), ("mid", nets_mid), ("high", nets_p)))
+    low, mid, upper, high = (ranks(plan, band, nets) for band, nets in
+                             (("low", nets_n), ("mid", nets_mid), ("upper", nets_upper), ("high", nets_p)))
     rail_n = bottom + 0.3
     n_top = max(rail_n + 0.5 + n_height, rail_n + 0.55 + 0.3 + (height(low) - 1) * TIGHT if low else 0)
     low = column(sheet, low, n_top - 0.3 - (height(low) - 1) * TIGHT, x0, x1, "low")
     y = n_top + n_reach + 0.35
+    rows_mid, rows_upper = height(mid), height(upper)
     mid = column(sheet, mid, y, x0, x1, "mid")
-    yd_p = y + (height(mid) - 1) * TIGHT + 0.35 + p_reach
+    y += (rows_mid - 1) * TIGHT
+    if upper:
+        upper = column(sheet, upper, y + TIGHT, x0, x1, "upper")
+        y += rows_upper * TIGHT
+    yd_p = y + 0.35 + p_reach
     high = column(sheet, high, yd_p + 0.3, x0, x1, "high")
     rail_p = max([ty + 0.55 for ty in high.values()] + [yd_p + p_height + 0.5])
     low["VSS"], high[well] = rail_n, rail_p
     for net, y in (("VSS", rail_n), (well, rail_p)):
         sheet.rails.add((net, snap(y)))
-    return {"low": low, "mid": mid, "high": high}, n_top, yd_p
+    return {"low": low, "mid": mid, "upper": upper, "high": high}, n_top, yd_p
 
 
 def rails(sheet, tracks, width, well="VDD"):
@@ -449,11 +456,25 @@ def pack(sheet):
     return plan, reserve
 
 
-def drawn(build, steps=40):
+def imbalance(sheet, pairs):
+    """Track beside track, in um of overlap, that one net of each pair has and the other lacks."""
+    spans = [(net, y, min(xs) - 0.2, max(xs) + 0.2) for (net, y), xs in sheet.used.items() if xs]
+
+    def beside(first, second):
+        return sum(max(0.0, min(a1, b1) - max(a0, b0))
+                   for net, ya, a0, a1 in spans if net == first
+                   for other, yb, b0, b1 in spans if other == second and 0 < abs(ya - yb) < PITCH)
+
+    nets = {net for net, _, _, _ in spans}
+    return sum(abs(beside(other, a) - beside(other, b)) for a, b in pairs for other in nets - {a, b})
+
+
+def drawn(build, steps=40, pairs=()):
     """A cell drawn twice: once to find where its contacts fall, then with its tracks packed.
 
     The PMOS row is slid right in 50 nm steps until no two straps into a channel cross;
-    of those, the one with the fewest rows is kept.
+    of those, the one with the fewest rows is kept, and among equals the one whose
+    pairs of nets have the most alike neighbours.
     """
     best = None
     for step in range(steps):
@@ -463,11 +484,14 @@ def drawn(build, steps=40):
         except ValueError:
             continue
         rows = sum(height(band) for band in plan.values())
-        if best is None or rows < best[0]:
-            best = (rows, shift, plan, reserve)
+        if best is not None and rows > best[0]:
+            continue
+        score = imbalance(build(plan, reserve, shift), pairs) if pairs else 0.0
+        if best is None or (rows, score) < best[:2]:
+            best = (rows, score, shift, plan, reserve)
     if best is None:
         raise ValueError(f"{build.__name__}: straps cross at every shift of the PMOS row")
-    _, shift, plan, reserve = best
+    _, _, shift, plan, reserve = best
     return build(plan, reserve, shift)
 
 
@@ -514,9 +538,12 @@ RESISTORS = {
     "sky130_fd_pr__res_high_po_0p35": (0.35, [0.0],            [0.0],                      0.125),
     "sky130_fd_pr__res_high_po_0p69": (0.69, [0.0],            [-0.18, 0.18],              0.295),
     "sky130_fd_pr__res_high_po_1p41": (1.41, [-0.355, 0.355],  [-0.54, -0.18, 0.18, 0.54], 0.655),
+    "sky130_fd_pr__res_high_po_2p85": (2.85, [-1.065, -0.355, 0.355, 1.065],
+                                       [-1.26, -0.9, -0.54, -0.18, 0.18, 0.54, 0.9, 1.26],  1.405),
 }
 RESISTOR_HEAD = 2.08    # poly past each end of the body
 RESISTOR_SLOT = 2.0     # licon slot along the head
+RESISTOR_GAP  = 0.48    # poly to poly in a row, as the kit's generator spaces an array
 
 # Magic reads the body as l less 0.16 um under the head contacts and holds that to
 # 0.35 um (P+ poly.1a), so the kit's own l = 0.5 fails there; l starts at 0.51.
@@ -564,6 +591,40 @@ def resistor(sheet, model, x, y, l, ends, along="y"):
         middle = sign * (l / 2 + 1.0)
         heads.append((x, y + middle) if along == "y" else (x + middle, y))
     return heads
+
+
+def resistor_row(sheet, model, x, y, l, rows):
+    """Resistors of one model and l, bodies along x, stacked from y up at the kit generator's pitch.
+
+    rows holds the nets of each resistor's left and right heads, bottom first. Every head is
+    kept as a track of its net, so that link() can drop a met2 column onto it. Returns the
+    heads of each resistor.
+    """
+    w = RESISTORS[model][0]
+    pitch = w + RESISTOR_GAP
+    reach_end = l / 2 + RESISTOR_HEAD
+    heads = []
+    for index, ends in enumerate(rows):
+        centre = y + index * pitch
+        pair = resistor(sheet, model, x, centre, l, ends, along="x")
+        for sign, net in zip((-1, 1), ends):
+            low, high = sorted((x + sign * (l / 2 - 0.055), x + sign * (l / 2 + 2.05)))
+            sheet.tracks.setdefault(net, []).append((snap(centre), snap(low), snap(high)))
+        heads.append(pair)
+
+    # The resistors' own RPM and P+ implant leave slivers between neighbours, so
+    # one of each covers the row.
+    top = y + (len(rows) - 1) * pitch
+    margin = max(0.635, w / 2 + 0.2)
+    sheet.rect(RPM, x - reach_end - 0.2, y - margin, x + reach_end + 0.2, top + margin)
+    sheet.rect(PSDM, x - reach_end - 0.11, y - w / 2 - 0.11, x + reach_end + 0.11, top + w / 2 + 0.11)
+    return heads
+
+
+def row_height(model, count):
+    """Height of a resistor_row of count resistors, RPM edge to RPM edge."""
+    w = RESISTORS[model][0]
+    return (count - 1) * (w + RESISTOR_GAP) + 2 * max(0.635, w / 2 + 0.2)
 
 
 # --------------------------------------------------------------
@@ -645,27 +706,13 @@ def output_latch(plan=None, reserve=None, shift=0.0):
 # Current latch
 # --------------------------------------------------------------
 
-def common_centroid(pattern, unit, drains, gates, source):
-    """S/D nets and gates of one diffusion in the order of pattern ("ABBA"), with a dummy at each end.
-
-    unit is the number of fingers of a letter; sources are shared, so the dummies are
-    tied to the source and dropped as shorted devices.
-    """
-    nets, fingers = [source, source], [(source, None)]
-    for letter in pattern:
-        for index in range(unit):
-            fingers.append((gates[letter], None))
-            nets.append(drains[letter] if index % 2 == 0 else source)
-    nets.append(source)
-    fingers.append((source, None))
-    return nets, fingers
-
-
 LATCH = {
     "l":            0.35,
-    "mirror_w":     5.0,         # xma, xmb: 16 fingers each
+    "mirror_w":     5.0,         # xma, xmb: 16 fingers each, ABBAABBA
     "mirror_unit":  4,
-    "mirror_order": "ABBAABBA",
+    "drains":       ["SMA", "XA", "XB", "SMB"],
+    "resistor":     "sky130_fd_pr__res_high_po_2p85",
+    "resistor_l":   6.65,
     "cross_n_w":    4.0,         # xna, xnb: 4 fingers each
     "cross_n_unit": 2,
     "separation_w": 4.0,         # xsa, xsb: 2 fingers each
@@ -680,10 +727,17 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     sheet = Sheet("current_latch", reserve, plan is None)
 
     # vertical plan
-    rail_n = 0.3
-    y_mirror = 0.8
+    # The copies' source resistors lie in a row under the mirror.
+    model, length = size["resistor"], size["resistor_l"]
+    margin = max(0.635, RESISTORS[model][0] / 2 + 0.2)
+    y_resistor = RAIL / 2 + margin
+    rail_n = RAIL + row_height(model, 2) + 0.5
+    y_mirror = rail_n + 0.5
     mirror_top = y_mirror + size["mirror_w"]
-    drains = column(sheet, ranks(plan, "drains", ["XA", "XB"]), y_mirror + 0.3, 0, 80, "drains")
+    # Every row of this band spans the mirror, so the rows are fixed, in the order that
+    # gives the two sides the same neighbours.
+    order = {net: rank for rank, net in enumerate(size["drains"])}
+    drains = column(sheet, order, y_mirror + 0.3, 0, 80, None)
     inputs = column(sheet, ranks(plan, "inputs", ["DL", "DLB"]), mirror_top + reach() + 0.35, 0, 80, "inputs")
     # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
     # substrate rail runs between the mirror's gates and that row.
@@ -704,11 +758,17 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     inputs["VSS"] = sources["VSS"] = rail_mid
     supply["VDD"] = rail_p
 
-    # mirror copies, common centroid on one diffusion
-    nets, gates = common_centroid(size["mirror_order"], size["mirror_unit"],
-                                  {"A": "XA", "B": "XB"}, {"A": "DL", "B": "DLB"}, "VSS")
-    right_mirror, _ = row(sheet, 0.2, mirror_top, False,
-                          [(size["mirror_w"], [(g, L) for g, _ in gates], nets, True, None)], drains, inputs, "n")
+    # mirror copies in common centroid, each run of one letter an island on its own source
+    unit, w = size["mirror_unit"], size["mirror_w"]
+
+    def copy(drain, source, gate, fingers):
+        return (w, [(gate, L)] * fingers, [source if index % 2 == 0 else drain for index in range(fingers + 1)],
+                True, None)
+
+    letters = {"A": ("XA", "SMA", "DL"), "B": ("XB", "SMB", "DLB")}
+    end = (w, [("VSS", L)], ["VSS", "VSS"], True, None)
+    islands = [copy(*letters[letter], unit * count) for letter, count in (("A", 1), ("B", 2), ("A", 2), ("B", 2), ("A", 1))]
+    right_mirror, _ = row(sheet, 0.2, mirror_top, False, [end] + islands + [end], drains, inputs, "n")
 
     # separation, cross-coupled NMOS in ABBA islands, outputs, SEN buffer
     # Drains of the pair sit between split heads, so A and AB cross to the gate channel.
@@ -741,7 +801,7 @@ def current_latch(plan=None, reserve=None, shift=0.0):
              (1.0, [("SENI", L)] * 2, ["A", "VVDD", "AB"], True, "VDD"),
              (1.0, [("SENI", L)], ["A", "AB"], True, "VDD"),
              (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
-             (2.0, [("SENB", 0.25)] * 2, ["SENI", "VDD", "SENI"], False, "VDD")]
+             (1.75, [("SENB", 0.25)] * 4, ["SENI", "VDD", "SENI", "VDD", "SENI"], False, "VDD")]
     edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
     right_p, _ = row(sheet, edge + GROUP_GAP + shift, yd_p, True, right, supply, latch, "p")
 
@@ -750,9 +810,26 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     sheet.rail("VSS", rail_mid, 0, width, "ptap")
     sheet.rail("VDD", rail_p, 0, width, "ntap")
 
+    # source resistors, the copies' ends tied to their tracks by met2, the far ends to the rail
+    heads = resistor_row(sheet, model, snap(width / 2), y_resistor, length, [("SMA", "VSS"), ("SMB", "VSS")])
+    ends = [hy for _, (_, hy) in heads]
+    far = heads[0][1][0]
+    sheet.rect(MET1, far - 0.8, min(ends), far + 0.8, rail_n, "VSS")
+    near = heads[0][0][0] - 0.85
+    for net, x in (("SMA", near), ("SMB", near + 0.55)):
+        sheet.use(net, x, drains[net])
+        sheet.link(net, x)
+
     sheet.link("XA")
     sheet.link("XB")
     sheet.link("VSS", width - 0.5)
+
+    # ABBAABBA puts A at both ends, so the B rows are drawn as long as the A rows
+    # to keep the two sides' wiring equal.
+    reached = [x for net in size["drains"] for x in sheet.used[(net, snap(drains[net]))]]
+    for net in size["drains"]:
+        sheet.use(net, min(reached), drains[net])
+        sheet.use(net, max(reached), drains[net])
     for net in ("DL", "DLB"):
         sheet.label(net, inputs[net])
     for net in ("SEN", "OUT", "OUTB"):
@@ -768,81 +845,128 @@ def current_latch(plan=None, reserve=None, shift=0.0):
 # Conveyor
 # --------------------------------------------------------------
 
-def conveyor():
-    L = 0.35
-    sink_w, sink_pattern = 5.0, "ABBAABBA"     # xn1, xn2: 8 fingers of 5 um each
-    pair_w, pair_fingers = 8.0, 4              # xp1, xp2: 8 fingers of 8 um each, wells apart
-    foot_w = 5.0                               # xfa, xfb: 2 fingers of 5 um
-    width = 25.9
+CONVEYOR = {
+    "l":            0.35,
+    "sink_w":       5.0,         # xn1, xn2: 8 fingers each, ABBAABBA
+    "pair_w":       8.0,         # xp1, xp2: 4 fingers each, P1 either side of P2
+    "pair_fingers": 2,
+    "foot_w":       5.0,         # xfa, xfb: 2 fingers each
+    "resistor":     "sky130_fd_pr__res_high_po_2p85",
+    "resistor_l":   14.5,
+}
 
-    sheet = Sheet("conveyor")
+
+def conveyor(plan=None, reserve=None, shift=0.0):
+    size = CONVEYOR
+    L = size["l"]
+    model, length = size["resistor"], size["resistor_l"]
+    sheet = Sheet("conveyor", reserve, plan is None)
 
     # vertical plan
-    rail_n = 0.3
-    y_n = 0.8
-    low = stacked(sheet, ["FA", "FB", "DL", "DLB", "VPRE", "SLB", "PE"], y_n + 0.3, 0, width)
-    low["VSS"] = rail_n
-    n_top = y_n + sink_w
-    mid_n = stacked(sheet, ["VPRE", "PE", "SLEEP", "CL", "VSS", "DLB", "DL"], n_top + reach() + 0.35, 0, width)
-    mid_p = stacked(sheet, ["DLB", "DL", "CL", "SLEEP", "VB", "SLB"], mid_n["DL"] + PITCH, 0, width)
-    y_p = mid_p["SLB"] + 0.35 + reach()
-    high = stacked(sheet, ["DL", "DLB", "PE", "VPRE", "SLB", "RBL"], y_p + 0.3, 0, width)
-    rail_p = y_p + pair_w + 0.5
-    for net in ("RBL", "RBLB", "VDD"):
-        high[net] = rail_p
+    # The source resistors lie in a row under the transistors, between two substrate rails.
+    rail_low = 0.3
+    order = [("VSS", "VSS"), ("SN1", "FA"), ("RBL", "SP1"), ("RBLB", "SP2"), ("SN2", "FB"), ("VSS", "VSS")]
+    y_resistor = rail_low + RAIL / 2 + 0.5 + max(0.635, RESISTORS[model][0] / 2 + 0.2)
+    bottom = rail_low + RAIL / 2 + 0.5 + row_height(model, len(order)) + 0.5 + RAIL / 2 - 0.3
+    tracks, n_top, yd_p = bands(
+        sheet, plan, 0, 60, bottom,
+        nets_n=["SN1", "SN2", "FA", "FB"],
+        nets_mid=["DL", "DLB", "VPRE", "PE", "SLEEP", "CL", "SLB", "VB"],
+        nets_p=["SP1", "SP2"], nets_upper=["DL", "DLB"],
+        n_height=size["sink_w"], p_height=size["pair_w"], n_reach=reach(), p_reach=reach())
+    channel_p = dict(tracks["mid"], **tracks["upper"])
+    rail_n, rail_p = tracks["low"]["VSS"], tracks["high"]["VDD"]
+    supply = dict(tracks["high"], SP1=rail_p, SP2=rail_p)
+    for net in ("SP1", "SP2"):
         sheet.rails.add((net, snap(rail_p)))
-    sheet.rail("VSS", rail_n, 0, width, "ptap")
 
     # diode sinks in common centroid, dummies apart, feet and preset
+    # Drains of the sinks and of P1 and P2 cross to the gate channel. A data line
+    # from one row would meet the other line from the other row beside it, so each
+    # row has its own track of DL and DLB, the PMOS row's above the NMOS row's.
+    sink_w = size["sink_w"]
     dummy = (sink_w, [("VSS", L)], ["VSS", "VSS"], True, None)
-    units = {"A": (sink_w, [("DL", L)] * 2, ["FA", "DL", "FA"], True, None),
-             "AA": (sink_w, [("DL", L)] * 4, ["FA", "DL", "FA", "DL", "FA"], True, None),
-             "B": (sink_w, [("DLB", L)] * 2, ["FB", "DLB", "FB"], True, None),
-             "BB": (sink_w, [("DLB", L)] * 4, ["FB", "DLB", "FB", "DLB", "FB"], True, None)}
-    islands = ["A", "BB", "AA", "BB", "A"] if sink_pattern == "ABBAABBA" else ["A", "BB", "A"]
-    # the preset sits next to the sinks to keep the data lines short
-    groups = [dummy] + [units[name] for name in islands] + [dummy] + [
+
+    def sink(gate, source, fingers):
+        return (sink_w, [(gate, L)] * fingers, [source if index % 2 == 0 else gate for index in range(fingers + 1)],
+                True, None)
+
+    islands = [sink("DL", "SN1", 2), sink("DLB", "SN2", 4), sink("DL", "SN1", 4), sink("DLB", "SN2", 4),
+               sink("DL", "SN1", 2)]
+    foot_w = size["foot_w"]
+    groups = [dummy] + islands + [dummy] + [
         (2.5, [("VPRE", L)] * 2, ["VSS", "VPRE", "VSS"], True, None),
         (1.0, [("PE", 0.15)] * 2, ["DL", "VPRE", "DLB"], False, None),
         (0.5, [("SLEEP", 0.15), ("CL", 0.15), ("SLEEP", 0.15)], ["SLB", "VSS", "PE", "VSS"], False, None),
         (foot_w, [("CL", 0.15)] * 2, ["FA", "VSS", "FA"], False, None),
         (foot_w, [("CL", 0.15)] * 2, ["FB", "VSS", "FB"], False, None),
     ]
-    row(sheet, 0.2, n_top, False, groups, low, mid_n, "n")
+    right_n, _ = row(sheet, 0.2, n_top, False, groups, tracks["low"], tracks["mid"], "n")
 
     # cross-coupled pair: P1 either side of P2, each in a well on its own source
     def pair(source, drain, gate, fingers, well):
         nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-        return (pair_w, [(gate, L)] * fingers, nets, True, well)
+        return (size["pair_w"], [(gate, L)] * fingers, nets, True, well)
 
-    groups = [pair("RBL", "DL", "DLB", pair_fingers, "RBL:left"),
-              pair("RBLB", "DLB", "DL", 2 * pair_fingers, "RBLB"),
-              pair("RBL", "DL", "DLB", pair_fingers, "RBL:right"),
+    fingers = size["pair_fingers"]
+    groups = [pair("SP1", "DL", "DLB", fingers, "SP1:left"),
+              pair("SP2", "DLB", "DL", 2 * fingers, "SP2"),
+              pair("SP1", "DL", "DLB", fingers, "SP1:right"),
               (0.5, [("SLB", 0.25)] * 2, ["DL", "VDD", "DLB"], False, "VDD"),
               (1.0, [("SLEEP", 0.25), ("SLEEP", 0.25), ("VB", 0.5)], ["SLB", "VDD", None, "VPRE"], False, "VDD"),
               (2.0, [("CL", 0.25), ("SLEEP", 0.25)], ["VDD", None, "PE"], False, "VDD")]
-    _, spans = row(sheet, 0.2, y_p, True, groups, high, mid_p, "p")
-    for (x0, x1), net, well in zip(spans[:3], ["RBL", "RBLB", "RBL"], ["RBL:left", "RBLB", "RBL:right"]):
+    right_p, spans = row(sheet, 0.2 + shift, yd_p, True, groups, supply, channel_p, "p")
+    width = snap(max(right_n, right_p) + 0.2)
+
+    # rails
+    sheet.rail("VSS", rail_low, 0, width, "ptap")
+    sheet.rail("VSS", rail_n, 0, width, "ptap")
+    for (x0, x1), net, well in zip(spans[:3], ["SP1", "SP2", "SP1"], ["SP1:left", "SP2", "SP1:right"]):
         sheet.rail(net, rail_p, x0, x1, "ntap", well)
     sheet.rail("VDD", rail_p, spans[3][0], spans[-1][1], "ntap")
 
-    left, right = (spans[0][0] + spans[0][1]) / 2, (spans[2][0] + spans[2][1]) / 2
-    sheet.link("RBL", left)
-    sheet.link("RBL", right)
-    for net in ["DL", "DLB", "CL", "SLEEP", "PE", "VPRE", "SLB", "VSS"]:
-        sheet.link(net)
-    for net in ("DL", "DLB"):
-        sheet.label(net, low[net])
-    for net in ("CL", "SLEEP", "VB"):
-        sheet.label(net, mid_p[net])
-    for net, span in (("RBL", spans[0]), ("RBLB", spans[1]), ("VDD", spans[3])):
-        sheet.label(net, rail_p, span[0] + 0.3)
+    # source resistors, N1 and N2 outermost, dummies at both ends
+    centre = snap(width / 2)
+    heads = resistor_row(sheet, model, centre, y_resistor, length, order)
+    for pair_heads, y in ((heads[0], rail_low), (heads[-1], rail_n)):
+        for hx, hy in pair_heads:
+            sheet.rect(MET1, hx - 0.8, min(y, hy), hx + 0.8, max(y, hy), "VSS")
+
+    # met2 columns from the heads to their tracks
+    left = heads[0][0][0] - 1.0 + 0.2
+    right = heads[0][1][0] - 1.0 + 0.2
+    columns = [("SN1", left, tracks["low"]), ("SN2", left + 0.55, tracks["low"]),
+               ("FA", right, tracks["low"]), ("FB", right + 0.55, tracks["low"]),
+               ("SP1", right + 1.1, tracks["high"]), ("SP2", right + 1.65, tracks["high"])]
+    for net, x, band in columns:
+        sheet.use(net, x, band[net])
+        sheet.link(net, x)
+
+    # each well's rail down to its source track, clear of the columns from the heads
+    for (x0, x1), net in zip(spans[:3], ["SP1", "SP2", "SP1"]):
+        if any(x0 + 0.2 <= x <= x1 - 0.2 for name, x, _ in columns if name == net):
+            continue
+        places = [snap(x0 + 0.2 + step * 0.05) for step in range(int((x1 - x0 - 0.4) / 0.05) + 1)]
+        x = min((place for place in places if all(abs(place - other) >= 0.55 for _, other, _ in columns)),
+                key=lambda place: abs(place - (x0 + x1) / 2))
+        sheet.use(net, x, tracks["high"][net])
+        sheet.link(net, x)
+
+    sheet.link("DL")
+    sheet.link("DLB")
+    for net in ("DL", "DLB", "CL", "SLEEP", "VB"):
+        sheet.label(net, tracks["mid"][net])
+    for net, (hx, hy) in (("RBL", heads[2][0]), ("RBLB", heads[3][0])):
+        sheet.cell.add(gdstk.Label(net, (snap(hx), snap(hy)), layer=LABEL[MET1][0], texttype=LABEL[MET1][1]))
+    sheet.label("VDD", rail_p, spans[3][0] + 0.3)
     sheet.label("VSS", rail_n)
-    sheet.finish(wells={"VDD", "RBL", "RBLB"})
+    sheet.finish(wells={"VDD", "SP1", "SP2"})
     return sheet
 
 
-PACKED = {"current_latch", "header", "output_latch"}
+PACKED = {"conveyor", "current_latch", "header", "output_latch"}
+# A weak read at ss_cold is decided by less than a femtofarad between the latch nodes.
+PAIRS = {"current_latch": [("A", "AB")]}
 CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
 
 
@@ -850,7 +974,7 @@ def main(names):
     out = Path(__file__).resolve().parent.parent / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
     for name in names or CELLS:
-        sheet = drawn(CELLS[name]) if name in PACKED else CELLS[name]()
+        sheet = drawn(CELLS[name], pairs=PAIRS.get(name, ())) if name in PACKED else CELLS[name]()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(sheet.cell)
         library.write_gds(out / f"{name}.gds")
