@@ -9,9 +9,10 @@
 * L = 0.25, so every PMOS that can be off in sleep is drawn at L = 0.25.
 * The separation devices' share of the offset falls with the SENI edge
 * rate, hence the 7 um PMOS of the last stage. At 8 um the energy a
-* read rose above that of the first circuit.
-xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* read rose above that of the first circuit. With a 2 um first stage
+* SENI rises 35 ps sooner than with 1 um.
+xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2p SENI SENB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xs2n SENI SENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -32,11 +33,21 @@ xrmb SMB VSS VSS sky130_fd_pr__res_high_po_2p85 l=6.65
 xsa  YA SENI XA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsb  YB SENI XB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* copy drains held equal until SENB falls
+* After a wake the data lines are still settling when SEN rises, and the
+* growing DL-DLB difference pulls charge through the copies' channels,
+* which leaves XA and XB apart against the read. The separation devices
+* turn that into a wrong start of the latch.
+xeqx XA SENB XB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * cross-coupled pair
-* 5.6 um2 for the NMOS: at 1.4 um2 the offset sigma at ss_cold was 4.3 uA.
+* The NMOS gates are half the charge of A and AB, which the copies
+* discharge at only twice the sink current, so they are 3.5 um2, the
+* least area that holds the pair's share of the offset. At 1.4 um2 the
+* offset sigma at ss_cold was 4.3 uA.
 * Wells of every PMOS tie to VDD, never to VVDD.
-xna  A  AB YA VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnb  AB A  YB VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xna  A  AB YA VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnb  AB A  YB VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpa  A  AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpb  AB A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -46,9 +57,11 @@ xrb  AB SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 xeq  A  SENI AB   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs rest at VSS; only the falling side drives its output up
-* The losing node dips to about 1.2 V at ss_cold, above the trip point.
-xoap OUT  A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoan OUT  A  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xobp OUTB AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xobn OUTB AB VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The NMOS at L = 0.15 puts less than half the gate area on A. The trip
+* point must stay below the common dip of A and AB in a read right after
+* a wake, about 0.8 V at ss_cold, or the losing output rises too.
+xoap OUT  A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xoan OUT  A  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xobp OUTB AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xobn OUTB AB VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends current_latch
