@@ -668,15 +668,15 @@ def header(plan=None, reserve=None, shift=0.0):
 def output_latch(plan=None, reserve=None, shift=0.0):
     # left to right; D between the write-0 NMOS and the write-1 PMOS, DB between the other two
     parts = {
-        "driver": ([(2.0, [("DX", 0.15)], ["DOUT", "VSS"]), (0.42, [("D", 0.15)], ["VSS", "DX"])],
-                   [(3.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"]), (1.0, [("D", 0.25)], ["VDD", "DX"])]),
+        "driver": ([(1.5, [("DX", 0.15)], ["DOUT", "VSS"]), (0.6, [("D", 0.15)], ["VSS", "DX"])],
+                   [(2.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"]), (1.2, [("D", 0.25)], ["VDD", "DX"])]),
         "d_side": ([(3.0, [("SEN", 0.15), ("OUTB", 0.15)], ["VSS", None, "D"])],
                    [(3.0, [("SENB", 0.25), ("OUTN", 0.15), ("OUTN", 0.15), ("SENB", 0.25)], ["VDD", "U1", "D", "U1", "VDD"])]),
         "holding": ([(0.42, [("DB", 0.5), ("D", 0.5)], ["D", "VSS", "DB"])],
                     [(0.42, [("DB", 0.25), ("D", 0.25)], ["D", "VDD", "DB"])]),
         "db_side": ([(3.0, [("OUT", 0.15), ("SEN", 0.15)], ["DB", None, "VSS"])],
                     [(3.0, [("SENB", 0.25), ("OBN", 0.15), ("OBN", 0.15), ("SENB", 0.25)], ["VDD", "U0", "DB", "U0", "VDD"])]),
-        "inverters": ([(1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"])],
+        "inverters": ([(2.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"])],
                       [(1.0, [("OUT", 0.25), ("OUTB", 0.25)], ["OUTN", "VDD", "OBN"])]),
         "sen": ([(0.5, [("SEN", 0.15)], ["VSS", "SENB"])],
                 [(1.0, [("SEN", 0.25)], ["VDD", "SENB"])]),
@@ -713,11 +713,14 @@ LATCH = {
     "drains":       ["SMA", "XA", "XB", "SMB"],
     "resistor":     "sky130_fd_pr__res_high_po_2p85",
     "resistor_l":   6.65,
-    "cross_n_w":    4.0,         # xna, xnb: 4 fingers each
+    "cross_n_w":    2.5,         # xna, xnb: 4 fingers each
     "cross_n_unit": 2,
     "separation_w": 4.0,         # xsa, xsb: 2 fingers each
+    "equaliser_w":  2.0,         # xeqx
     "cross_p_w":    2.0,         # xpa, xpb: 4 fingers each
-    "output_p_w":   2.0,         # xoap, xobp: 2 fingers each
+    "output_p_w":   2.0,         # xoap, xobp: 3 fingers each
+    "output_n_w":   2.0,         # xoan, xobn
+    "short_l":      0.15,
 }
 
 
@@ -770,7 +773,7 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     islands = [copy(*letters[letter], unit * count) for letter, count in (("A", 1), ("B", 2), ("A", 2), ("B", 2), ("A", 1))]
     right_mirror, _ = row(sheet, 0.2, mirror_top, False, [end] + islands + [end], drains, inputs, "n")
 
-    # separation, cross-coupled NMOS in ABBA islands, outputs, SEN buffer
+    # separation either side of the equaliser, cross-coupled NMOS in ABBA islands, outputs, SEN buffer
     # Drains of the pair sit between split heads, so A and AB cross to the gate channel.
     def island(drain, source, gate):
         unit = size["cross_n_unit"]
@@ -780,27 +783,30 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     dummy = (size["cross_n_w"], [("VSS", L)], ["VSS", "VSS"], True, None)
     pair_n = {"A": island("A", "YA", "AB"), "B": island("AB", "YB", "A")}
     # separation next to the SEN buffer, so SENI stays short
+    short = size["short_l"]
     groups = ([dummy] + [pair_n[letter] for letter in "ABBA"] + [dummy]
-              + [(2.0, [("A", L), ("AB", L)], ["OUT", "VSS", "OUTB"], True, None),
+              + [(size["output_n_w"], [("A", short), ("AB", short)], ["OUT", "VSS", "OUTB"], True, None),
                  (size["separation_w"], [("SENI", L)] * 2, ["XA", "YA", "XA"], True, None),
+                 (size["equaliser_w"], [("SENB", short)], ["XA", "XB"], True, None),
                  (size["separation_w"], [("SENI", L)] * 2, ["XB", "YB", "XB"], True, None),
-                 (1.0, [("SEN", 0.15), ("SENB", 0.15), ("SENB", 0.15)], ["SENB", "VSS", "SENI", "VSS"], False, None)])
+                 (1.0, [("SENB", short), ("SEN", short), ("SEN", short), ("SENB", short)],
+                  ["SENI", "VSS", "SENB", "VSS", "SENI"], False, None)])
     right_n, spans = row(sheet, 0.2, n_top, False, groups, sources, latch, "n")
 
     # precharge, cross-coupled PMOS, outputs, SEN buffer
     # The PMOS pair repeats the NMOS islands right above them, so the straps of A and
     # AB from the two rows meet on one line and never cross; the rest of the row slides.
     def island_p(drain, gate):
-        unit = int(round(size["cross_n_unit"] * size["cross_n_w"] / size["cross_p_w"] / 2))
+        unit = size["cross_n_unit"]
         return (size["cross_p_w"], [(gate, L)] * unit,
                 ["VVDD" if index % 2 == 0 else drain for index in range(unit + 1)], True, "VDD")
 
     pair_p = {"A": island_p("A", "AB"), "B": island_p("AB", "A")}
-    right = [(size["output_p_w"], [("A", L)] * 2, ["OUT", "VVDD", "OUT"], True, "VDD"),
-             (size["output_p_w"], [("AB", L)] * 2, ["OUTB", "VVDD", "OUTB"], True, "VDD"),
+    right = [(size["output_p_w"], [("A", L)] * 3, ["OUT", "VVDD", "OUT", "VVDD"], True, "VDD"),
+             (size["output_p_w"], [("AB", L)] * 3, ["VVDD", "OUTB", "VVDD", "OUTB"], True, "VDD"),
              (1.0, [("SENI", L)] * 2, ["A", "VVDD", "AB"], True, "VDD"),
              (1.0, [("SENI", L)], ["A", "AB"], True, "VDD"),
-             (1.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
+             (2.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
              (1.75, [("SENB", 0.25)] * 4, ["SENI", "VDD", "SENI", "VDD", "SENI"], False, "VDD")]
     edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
     right_p, _ = row(sheet, edge + GROUP_GAP + shift, yd_p, True, right, supply, latch, "p")
