@@ -357,11 +357,11 @@ def height(rows):
     return max(rows.values()) + 1 if rows else 0
 
 
-def column(sheet, rows, y, x0, x1, band):
+def column(sheet, rows, y, x0, x1, band, pitch=TIGHT):
     """Tracks of a band from y up, one a pitch: {net: y}."""
     placed = {}
     for net, rank in rows.items():
-        placed[net] = y + rank * TIGHT
+        placed[net] = y + rank * pitch
         sheet.track(net, placed[net], x0, x1, band)
     return placed
 
@@ -456,9 +456,19 @@ def pack(sheet):
     return plan, reserve
 
 
-def imbalance(sheet, pairs):
-    """Track beside track, in um of overlap, that one net of each pair has and the other lacks."""
+def imbalance(sheet, pairs, partners=(), swings=None):
+    """Track beside track, in um of overlap, that one net of each pair has and the other lacks.
+
+    A neighbour that is one of partners is matched by its partner, so A beside OUT
+    balances AB beside OUTB. Neighbours in swings, {net: +1 rising or -1 falling},
+    switch together, so their overlaps are summed with those signs before the
+    difference is taken, and that kick is returned apart: (kick, rest).
+    """
+    swings = swings or {}
     spans = [(net, y, min(xs) - 0.2, max(xs) + 0.2) for (net, y), xs in sheet.used.items() if xs]
+    partner = {}
+    for a, b in list(pairs) + list(partners):
+        partner[a], partner[b] = b, a
 
     def beside(first, second):
         return sum(max(0.0, min(a1, b1) - max(a0, b0))
@@ -466,17 +476,22 @@ def imbalance(sheet, pairs):
                    for other, yb, b0, b1 in spans if other == second and 0 < abs(ya - yb) < PITCH)
 
     nets = {net for net, _, _, _ in spans}
-    return sum(abs(beside(other, a) - beside(other, b)) for a, b in pairs for other in nets - {a, b})
+    kick = sum(abs(sum(sign * (beside(other, a) - beside(other, b)) for other, sign in swings.items()))
+               for a, b in pairs)
+    rest = sum(abs(beside(other, a) - beside(partner.get(other, other), b))
+               for a, b in pairs for other in nets - {a, b} - set(swings))
+    return kick, rest
 
 
-def drawn(build, steps=40, pairs=()):
+def drawn(build, steps=40, pairs=(), spare=0, swings=None):
     """A cell drawn twice: once to find where its contacts fall, then with its tracks packed.
 
-    The PMOS row is slid right in 50 nm steps until no two straps into a channel cross;
-    of those, the one with the fewest rows is kept, and among equals the one whose
-    pairs of nets have the most alike neighbours.
+    The PMOS row is slid right in 50 nm steps until no two straps into a channel cross.
+    Of the slides within spare rows of the fewest, the one whose pairs of nets have the
+    most alike neighbours is kept, pair by pair in the order given and the kick of the
+    switching nets ahead of the rest, and among equals the one with fewer rows.
     """
-    best = None
+    found = []
     for step in range(steps):
         shift = snap(0.05 * step)
         try:
@@ -484,13 +499,18 @@ def drawn(build, steps=40, pairs=()):
         except ValueError:
             continue
         rows = sum(height(band) for band in plan.values())
-        if best is not None and rows > best[0]:
-            continue
-        score = imbalance(build(plan, reserve, shift), pairs) if pairs else 0.0
-        if best is None or (rows, score) < best[:2]:
-            best = (rows, score, shift, plan, reserve)
-    if best is None:
+        found.append((rows, shift, plan, reserve))
+    if not found:
         raise ValueError(f"{build.__name__}: straps cross at every shift of the PMOS row")
+    fewest = min(rows for rows, _, _, _ in found)
+    best = None
+    for rows, shift, plan, reserve in found:
+        if rows > fewest + spare:
+            continue
+        sheet = build(plan, reserve, shift)
+        score = tuple(round(part, 3) for pair in pairs for part in imbalance(sheet, [pair], pairs, swings))
+        if best is None or (score, rows) < best[:2]:
+            best = (score, rows, shift, plan, reserve)
     _, _, shift, plan, reserve = best
     return build(plan, reserve, shift)
 
@@ -740,7 +760,10 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     # Every row of this band spans the mirror, so the rows are fixed, in the order that
     # gives the two sides the same neighbours.
     order = {net: rank for rank, net in enumerate(size["drains"])}
-    drains = column(sheet, order, y_mirror + 0.3, 0, 80, None)
+    # These rows run the full width over the copies, so they are spread over the
+    # diffusion rather than packed, which keeps XA and XB off SMA and SMB.
+    spread = snap((size["mirror_w"] - 1.0) / (len(order) - 1))
+    drains = column(sheet, order, y_mirror + 0.5, 0, 80, None, spread)
     inputs = column(sheet, ranks(plan, "inputs", ["DL", "DLB"]), mirror_top + reach() + 0.35, 0, 80, "inputs")
     # The NMOS row above the mirror is over 15 um from the bottom rail (LU.2), so a
     # substrate rail runs between the mirror's gates and that row.
@@ -804,8 +827,7 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     pair_p = {"A": island_p("A", "AB"), "B": island_p("AB", "A")}
     right = [(size["output_p_w"], [("A", L)] * 3, ["OUT", "VVDD", "OUT", "VVDD"], True, "VDD"),
              (size["output_p_w"], [("AB", L)] * 3, ["VVDD", "OUTB", "VVDD", "OUTB"], True, "VDD"),
-             (1.0, [("SENI", L)] * 2, ["A", "VVDD", "AB"], True, "VDD"),
-             (1.0, [("SENI", L)], ["A", "AB"], True, "VDD"),
+             (1.0, [("SENI", L)] * 3, ["VVDD", "A", "AB", "VVDD"], True, "VDD"),
              (2.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
              (1.75, [("SENB", 0.25)] * 4, ["SENI", "VDD", "SENI", "VDD", "SENI"], False, "VDD")]
     edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
@@ -972,7 +994,11 @@ def conveyor(plan=None, reserve=None, shift=0.0):
 
 PACKED = {"conveyor", "current_latch", "header", "output_latch"}
 # A weak read at ss_cold is decided by less than a femtofarad between the latch nodes.
-PAIRS = {"current_latch": [("A", "AB")]}
+PAIRS = {"current_latch": [("A", "AB"), ("XA", "XB"), ("YA", "YB"), ("SMA", "SMB"), ("OUT", "OUTB")]}
+# One more row of the latch channel is worth a layout whose latch nodes see alike neighbours.
+SPARE = {"current_latch": 1}
+# SENI rises as SENB falls at the start of a read, so their kicks on A and AB can cancel.
+SWINGS = {"current_latch": {"SENI": 1, "SENB": -1}}
 CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
 
 
@@ -980,7 +1006,8 @@ def main(names):
     out = Path(__file__).resolve().parent.parent / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
     for name in names or CELLS:
-        sheet = drawn(CELLS[name], pairs=PAIRS.get(name, ())) if name in PACKED else CELLS[name]()
+        sheet = (drawn(CELLS[name], pairs=PAIRS.get(name, ()), spare=SPARE.get(name, 0), swings=SWINGS.get(name))
+                 if name in PACKED else CELLS[name]())
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(sheet.cell)
         library.write_gds(out / f"{name}.gds")
