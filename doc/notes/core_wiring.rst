@@ -28,19 +28,27 @@ the devices, so new widths and finger counts drop into the tables.
 The current latch keeps its matching. The mirror copies are drawn in
 common centroid (ABBAABBA), and every run of one letter is an island on
 its own source (SMA or SMB), with a dummy island at each end. Their
-source rows are fixed in the order SMA, XA, XB, SMB, and the B rows are
-drawn as long as the A rows, which ABBAABBA puts at both ends, so XA and
-XB carry the same wire. The two source resistors (res_high_po_2p85,
+source rows are fixed in the order SMA, XA, XB, SMB and spread evenly
+over the copies' diffusion rather than packed, which keeps XA and XB
+1.07 um from their neighbours. The B rows are drawn as long as the A
+rows, which ABBAABBA puts at both ends, so XA and XB carry the same
+wire. The two source resistors (res_high_po_2p85,
 l = 6.65 um) lie side by side under the mirror. Their outer heads are
 joined to the substrate rail with met1, and their inner heads reach the
 SMA and SMB rows through met2 columns. The cross-coupled NMOS are four
-islands of two fingers (ABBA) between two dummies. The cross-coupled
-PMOS repeat the NMOS islands directly above them, so the straps of A and
-AB from both rows meet on the same lines and never cross. Among the
-slides of the PMOS row that give the fewest tracks, the one is kept
-whose A and AB tracks have the most alike neighbours. The separation
-devices sit beside the SEN buffer, so SENI stays short, and xs2p is four
-fingers of 1.75 um. A substrate rail still runs between the mirror and
+islands of two fingers of 2.5 um (ABBA) between two dummies. The
+cross-coupled PMOS repeat the NMOS islands directly above them, so the
+straps of A and AB from both rows meet on the same lines and never
+cross. The separation devices sit beside the SEN buffer, so SENI stays
+short, and the equaliser xeqx lies between them with XA on its left and
+XB on its right, so the group is mirrored about its gate. The precharge
+devices and xeq form one diffusion (VVDD, A, AB, VVDD) under three SENI
+gates, which is also mirrored. xs2p is four fingers of 1.75 um.
+
+SENI rises as SENB falls at the start of a read, so the PMOS row is slid
+to the place, within one track of the fewest, where the tracks of SENI
+and SENB beside A cancel against those beside AB. The other pairs (XA
+and XB, YA and YB, SMA and SMB, OUT and OUTB) break ties. A substrate rail still runs between the mirror and
 the latch row for the latch-up rule.
 
 The conveyor has the same two rows. The diode sinks are one
@@ -66,7 +74,8 @@ their tracks through met2 columns.
 
 In the output latch, D lies between the write-0 NMOS stack and the
 write-1 PMOS stack, and DB between the other two, with the holding
-inverters between them and the DOUT driver next to D. The header's
+inverters between them and the DOUT driver next to D. The driver's PMOS
+is two fingers of 2 um. The header's
 device is drawn as ten fingers of 3 um.
 
 2 Results
@@ -74,9 +83,9 @@ device is drawn as ten fingers of 3 um.
 
 All figures below were made on 2026-12-25 with `signoff run
 signoff/core.toml`, on Magic's extraction of each cell (capacitance
-only), unless the table names another run. DRC in both decks, LVS and
-the planted latch fault passed. The core rows are given in the table
-below.
+only). DRC in both decks, LVS and the planted latch fault passed. The
+core rows are given in the table below. The schematic rows were not
+rerun after the resize.
 
 .. list-table::
    :header-rows: 1
@@ -86,42 +95,34 @@ below.
      - tt
      - ss_cold
      - ff_hot
-     - ss_cold, schematic
    * - latch_resolve
      - 0.75 ns
-     - 0.569 ns
-     - 0.775 ns
-     - 0.471 ns
-     - 0.809 ns
+     - 0.495 ns
+     - 0.773 ns
+     - 0.426 ns
    * - output_latch_write
      - 0.35 ns
-     - 0.300 ns
-     - 0.452 ns
-     - 0.225 ns
-     - 0.357 ns
+     - 0.231 ns
+     - 0.344 ns
+     - 0.176 ns
    * - header_rail_rise
      - 2.0 ns
-     - 0.930 ns
-     - 1.262 ns
-     - 0.772 ns
-     -
+     - 0.915 ns
+     - 1.244 ns
+     - 0.763 ns
    * - conveyor_input_resistance
      - above 0
-     - 4017 ohm
-     - 3709 ohm
-     - 4813 ohm
-     -
+     - 4626 ohm
+     - 4597 ohm
+     - 7700 ohm
 
-The schematic figures are from `signoff sim signoff/core.toml` with
-`--schematic` on the same date. The delay bench of the read path
-(`signoff sim signoff/readpath.toml delay --corner ss_cold`) gave
-2.118 ns from SEN to DOUT on the extracted core and 1.675 ns on the
-schematics.
+The delay bench of the read path (`signoff sim signoff/readpath.toml
+delay --corner ss_cold`) gave 1.630 ns from SEN to DOUT on the
+extracted core and 1.215 ns on the schematics (`--schematic`), against
+1.5 ns.
 
-The cell sizes are listed in the table below. Their sum is 2052 um2,
-above the 1500 um2 goal. The resistors with their RPM take about
-400 um2 in the conveyor, dummies included, and 75 um2 in the current
-latch, and the islands of the mirror copies widen the latch by 3.7 um.
+The cell sizes are listed in the table below. Their sum is 2063 um2,
+above the 1500 um2 goal.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +137,8 @@ latch, and the islands of the mirror copies widen the latch by 3.7 um.
      - 1076.6 um2
    * - current latch
      - 26.54 um
-     - 25.42 um
-     - 674.5 um2
+     - 25.82 um
+     - 685.1 um2
    * - header
      - 11.36 um
      - 11.29 um
@@ -165,31 +166,26 @@ net in the extraction.
      - 16.0 fF, 16.8 fF
    * - current latch
      - DL, DLB
-     - 9.3 fF, 9.3 fF
+     - 10.1 fF, 9.9 fF
    * - current latch
      - A, AB
-     - 10.1 fF, 10.6 fF
+     - 10.0 fF, 10.7 fF
    * - current latch
      - XA, XB
-     - 14.4 fF, 14.2 fF
+     - 11.8 fF, 11.6 fF
    * - current latch
      - SMA, SMB
-     - 14.9 fF, 13.4 fF
+     - 13.5 fF, 12.8 fF
    * - current latch
      - SENI
-     - 5.6 fF
+     - 6.8 fF
 
-The data lines carried about 24 fF each inside the conveyor when they
-had four tracks across the sinks and the pair.
+XA and XB carried 14.7 fF and 14.6 fF with the copy-drain rows packed
+at 0.40 um.
 
 Note that a weak read at the latch bench is decided by less than a
-femtofarad of imbalance between the two sides. With the PMOS row slid
-for the fewest tracks alone, A's track ran beside SENI's and AB's did
-not, and the extracted latch resolved the wrong way at every corner.
-Removing the capacitors of A and AB, of YA and YB or of SENI from that
-netlist each restored the read. The imbalance that remains is listed in
-the table below. The latch bench reads one polarity only, so a read of
-the other value on the extracted latch has not been simulated.
+femtofarad of imbalance between the two sides. The remaining couplings
+that differ between the two sides are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -198,17 +194,34 @@ the other value on the extracted latch has not been simulated.
      - A side
      - B side
    * - to SENI (A, AB)
-     - 0.20 fF
-     - 0.53 fF
+     - 0.70 fF
+     - 1.01 fF
+   * - to SENB (A, AB)
+     - 0.00 fF
+     - 0.38 fF
    * - to VVDD (A, AB)
-     - 1.42 fF
-     - 0.92 fF
+     - 1.38 fF
+     - 1.02 fF
+   * - to VSS (A, AB)
+     - 2.02 fF
+     - 2.34 fF
+   * - to VSS (XA, XB)
+     - 0.88 fF
+     - 0.80 fF
    * - to VSS (YA, YB)
-     - 1.14 fF
-     - 0.41 fF
+     - 1.24 fF
+     - 0.44 fF
    * - to VSS (SMA, SMB)
-     - 3.87 fF
-     - 1.50 fF
+     - 3.50 fF
+     - 1.67 fF
+
+Counting SENB against SENI, A is kicked by 0.70 fF and AB by 0.63 fF of
+rising edge. With the PMOS row slid for the fewest tracks, AB ran beside
+SENI and A did not, AB was kicked by 0.42 fF more than A, and the latch
+row gave 0.700 ns at ss_cold and the delay bench 1.563 ns. Those faster
+figures came from the kick favouring the one polarity the latch bench
+reads, so a read of the other value on the extracted latch, which has
+not been simulated, would be slower by about as much.
 
 4 Poly resistors
 ----------------
@@ -234,9 +247,8 @@ as drawn.
 5 Open items
 ------------
 
-The latch and output latch rows still miss at ss_cold, by 0.025 ns and
-0.10 ns. The schematics alone miss both at ss_cold (0.809 ns and
-0.357 ns), so sizing must close part of it. The delay row of the read
-path misses by 0.62 ns on the extracted core. The core area is 552 um2
-above its goal, and the conveyor's resistor row leaves 6.7 um of the
-cell's width unused beside it.
+The latch row misses at ss_cold by 0.023 ns on the extracted core, and
+the delay row of the read path by 0.13 ns. The schematics meet the
+delay row at 1.215 ns, so the wiring adds 0.42 ns. The core area is
+563 um2 above its goal, and the conveyor's resistor row leaves 6.7 um of
+the cell's width unused beside it.
