@@ -212,9 +212,9 @@ xcrn  CSN  CN   VSS  sky130_fd_pr__res_high_po_2p85 l=25.5
 xcnf  CN   EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 
 * clamp switches, both lines to CP, and the equaliser
-* Low-Vt PMOS for the reason given at the read pass devices: with the
-* lines near 1.1 V at ss_cold, plain PMOS switches let the lines recover
-* from a read at about 1 uA and left 40 mV between them at the next CL.
+* Low-Vt PMOS, as at the read pass devices. With the lines near 1.1 V at
+* ss_cold, plain PMOS switches let the lines recover from a read at about
+* 1 uA and left 40 mV between them at the next CL edge.
 xtan  BL  EN  CP  VSS  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtap  BL  ENB CP  VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtbn  BLB EN  CP  VSS  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -222,9 +222,9 @@ xtbp  BLB ENB CP  VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xteq  BL  ENB BLB VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * read lines equalised while the clamp is on
-* Only shorted, not clamped: at the clamp level P1 and P2 would conduct
-* into the conveyor's preset. Without it a read of the opposite value
-* left 60 mV between RBL and RBLB at the next CL edge.
+* They are not tied to CP, because at that level P1 and P2 would conduct
+* into the conveyor's preset. Without the short, a read of the opposite
+* value left 60 mV between RBL and RBLB at the next CL edge.
 xrqn  RBL EN  RBLB VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrqp  RBL ENB RBLB VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
