@@ -4,8 +4,8 @@
 .include $ROOT/benches/harness.inc
 
 * alternating mode: one read from sleep, then eight back to back
-* Read 3 returns 1 right after a read of 0, at the sequencer's own
-* 2.5 ns from WL and CL to SEN.
+* Read 4 returns 0 (word 0) right after a read of 1, at the sequencer's
+* own 2.5 ns from WL and CL to SEN.
 vm1 mode1 0 {vdd}
 vm0 mode0 0 0
 vw2 wait2 0 0
@@ -23,15 +23,16 @@ cdoutc doutc 0 5f
 xbl  xcbl.bl  vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xblb xcbl.blb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* opposing current at BL while word 1 (holding 1) is read
-* ioffset is the worst-case offset, the mean plus six sigma: the rows
-* offset_mean (|mean| at most 1 uA) and offset_sigma (sigma at most
-* 1.5 uA) hold it within 10 uA at every corner. An offset draws no
-* current from an idle column, so ioffset follows WL1 and does not load
-* the clamp or starve the reads of 0. ileak is the leakage of fifteen
-* cells at ff_hot (cell bench, 0.05 nA), rounded up.
-bopp  xdut.bl 0 i = {ileak} + {ioffset} * max(0, min(1, v(wl1) / {vdd}))
-bopp2 xcbl.bl 0 i = {ileak} + {ioffset} * max(0, min(1, v(wl1) / {vdd}))
+* opposing current at BLB while word 0 (holding 0) is read
+* The offset's mean is positive (offset bench at ss_cold), so a read of 0
+* is the weaker polarity. ioffset is the worst-case offset, the mean plus
+* six sigma: the rows offset_mean (|mean| at most 1 uA) and offset_sigma
+* (sigma at most 1.5 uA) hold it within 10 uA at every corner. An offset
+* draws no current from an idle column, so ioffset follows WL0 and does
+* not load the clamp. ileak is the leakage of fifteen cells at ff_hot
+* (cell bench, 0.05 nA), rounded up; they hold 1 and leak on BLB.
+bopp  xdut.blb 0 i = {ileak} + {ioffset} * max(0, min(1, v(wl0) / {vdd}))
+bopp2 xcbl.blb 0 i = {ileak} + {ioffset} * max(0, min(1, v(wl0) / {vdd}))
 .param ioffset = 10u
 .param ileak   = 0.1n
 

@@ -42,28 +42,82 @@ binj xdut.bl 0 i = v(inj) * max(0, min(1, v(cl) / {vdd}))
 set num_threads=1
 save v(dout) v(vdd)
 
-* bisection, fixed count of steps
+* search: the first flip nearest zero
+* The bracket widens from 0 by doubling, then bisects, with fixed counts
+* of steps. At 15 uA and more the read side of some samples is starved
+* and reads the wrong way again, so a bisection over the whole range can
+* land on that second flip instead of the offset.
 setplot const
-let lo = -30u
-let hi = 30u
+let lo = 0
+let hi = 0
+let found = 0
+let sign = 1
+let trial = 0
 let step = 0
-while step < 10
-  let mid = (lo + hi) / 2
-  alter vinj dc = mid
+while step < 7
+  alter vinj dc = trial
   tran 20p 18n
   meas tran vsupply find v(vdd) at=1n
   meas tran dtest find v(dout) at=17.4n
   let below = dtest lt vsupply / 2
   set reads_zero = $&below
   setplot const
-  if $reads_zero
-    let hi = mid
+  if step eq 0
+    if $reads_zero
+      let sign = -1
+    end
   else
-    let lo = mid
+    if sign gt 0
+      if $reads_zero
+        let hi = trial
+        let found = 1
+      else
+        let lo = trial
+      end
+    else
+      if $reads_zero
+        let hi = trial
+      else
+        let lo = trial
+        let found = 1
+      end
+    end
   end
-  let step = step + 1
+  if found gt 0
+    let step = 7
+  else
+    if step eq 0
+      let trial = sign * 1u
+    else
+      let trial = trial * 2
+    end
+    let step = step + 1
+  end
 end
-let input = (lo + hi) / 2 * 1e6
-echo "input_ua = $&input"
+
+* bisection inside the bracket
+if found gt 0
+  let step = 0
+  while step < 7
+    let mid = (lo + hi) / 2
+    alter vinj dc = mid
+    tran 20p 18n
+    meas tran vsupply find v(vdd) at=1n
+    meas tran dtest find v(dout) at=17.4n
+    let below = dtest lt vsupply / 2
+    set reads_zero = $&below
+    setplot const
+    if $reads_zero
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let input = (lo + hi) / 2 * 1e6
+  echo "input_ua = $&input"
+else
+  echo "offset: no flip within 32 uA either way"
+end
 .endc
 .end

@@ -77,185 +77,75 @@ sleep lowers SLEEP on the edge that accepts it, raises WL and CL
 wake_wait + 1 edges later, raises SEN one edge after WL, and lowers WL,
 CL and SEN one edge after SEN. A read while awake takes four cycles
 (10 ns). A write raises WL and WE for one cycle and leaves one cycle of
-recovery; it does not wake the path. While CL is low the bit lines are
-held at VDDA, and while the path is awake and CL is low the data lines
-are held at a preset level set by a replica diode.
+recovery; it does not wake the path.
+
+While the path is awake and CL and WE are low, a clamp holds BL and BLB
+at a reference level taken from a replica of the conveyor's stack, and
+the data lines sit at a preset level from a replica diode. In sleep the
+bit lines and RBL and RBLB rest at VDDA and the data lines at VDD.
+
+The bit-line loads are biased from a replica of the cell's read stack
+whose access drain is held at the bit-line level, so the load current
+stays between 1.2 and 1.5 times the cell current at every corner. On
+waking, four matched replica units run beside the main one from SLEEP
+falling to the first CL edge, so that VB settles within one cycle.
+
+The conveyor's sinks N1 and N2, its pair P1 and P2 and the latch's
+mirror copies carry matched kit poly resistors in their sources, which
+cut their share of the offset. P1 and P2 carry the same resistance as N1
+and N2, so the input resistance stays positive at balance.
 
 4 Characteristics
 =================
 
-The figures below are from the transistor schematics with junction areas
-and estimated wire loads, simulated by ``signoff run
-signoff/readpath.toml`` on 2026-12-25 (the reference run). No figure is
-from an extracted layout; the core is not drawn yet. Each limit is the
-specification's unless the row is marked as the project's own.
+Every row of both sign-off configurations is given below at every corner
+where its bench runs, with its limit, its status and whether it was
+simulated on the schematics or on the extracted core (capacitance only).
+A limit is the specification's unless the row is one of the project's
+own; the project's rows and their reasons are in ``signoff/readpath.toml``
+and ``signoff/core.toml``. Rows that are open stand in ``signoff/pending``
+with their reasons. The figures come from the run named in the table's
+first line, and the tables are written by ``scripts/results.py`` from
+that run.
 
-The table below gives each row at the corners where its bench runs. The
-sense margin that follows from it is 0.88: 17.65 uA at ss_cold over six
-times the 3.35 uA of ff_hot, against 1.0.
+.. include:: results.rst
 
-.. list-table::
-   :header-rows: 1
-
-   * - parameter
-     - condition
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_cold
-     - limit
-   * - reads correct of 32 (function)
-     - whole circuit, sequencer, wait 1
-     - 32
-     - 32
-     - 32
-     - 32
-     - 32
-     - 32
-   * - SEN to DOUT (delay), ns
-     - read of 1 after a read of 0, 10 uA against it
-     -
-     - 1.371
-     -
-     -
-     -
-     - 1.5
-   * - SEN to DOUT change, doubled bit-line C, %
-     - delay_cbl bench
-     - 0.33
-     - 0.47
-     - 0.07
-     - 0.10
-     - 0.20
-     - 15 (stretch)
-   * - SLEEP falling to DOUT (wake), ns
-     - smallest passing wait (0 at every corner)
-     - 5.73
-     - 6.06
-     - 5.58
-     - 5.92
-     - 5.87
-     - 10
-   * - VVDD at the SLEEP edge, mV
-     - wake bench, project row
-     - -0.07
-     - -0.05
-     - -0.04
-     - -0.04
-     - -0.07
-     - +-100
-   * - BL to BLB while sensing, mV
-     - largest of 32 reads
-     - 48.2
-     - 53.6
-     - 58.2
-     - 62.1
-     - 38.4
-     - 50
-   * - sleep current, nA
-     - array excluded
-     -
-     -
-     - 0.76
-     -
-     -
-     - 50
-   * - energy a read, pJ
-     - eight reads at 100 MHz, VDD and VDDA
-     - 2.42
-     -
-     -
-     -
-     -
-     - 2.0
-   * - cell read current, uA
-     - bit lines at their read level
-     - 20.4
-     - 17.6
-     - 20.5
-     - 23.1
-     - 18.8
-     -
-   * - leakage of 15 cells, nA
-     - opposite data
-     - 0.015
-     - 0.018
-     - 0.049
-     - 0.017
-     - 0.015
-     -
-   * - load over cell current
-     - project row
-     - 2.03
-     - 1.55
-     - 2.71
-     - 1.37
-     - 1.77
-     - 1.2 min
-   * - offset sigma, uA
-     - 30 samples, injected at BL
-     - 3.12
-     - 2.49
-     - 3.35
-     - 2.85
-     - 3.05
-     - 1.667 (project)
-   * - conveyor input resistance, ohm
-     - read operating point
-     - 1793
-     - 2562
-     - 1615
-     - 2568
-     - 2253
-     - above 0
-   * - P1 margin to saturation, mV
-     - read operating point
-     - 252
-     - 474
-     - 45
-     - 517
-     - 232
-     - above 0 (project)
-   * - N1 margin to saturation, mV
-     - read operating point
-     - 472
-     - 542
-     - 413
-     - 483
-     - 560
-     - above 0 (project)
-   * - load margin to saturation, mV
-     - read operating point
-     - 527
-     - 260
-     - 793
-     - 232
-     - 382
-     - above 0 (project)
+The input-referred noise current at the read point is an estimate from
+``.noise`` at ss_cold, integrated over the sensing bandwidth (``make
+noise``), and is given in ``doc/budgets.rst``. ngspice has no periodic
+noise analysis, so it is labelled there as an estimate.
 
 5 Plots
 =======
 
-``doc/plots/read_tt.png`` shows four reads of the read bench at tt, with
-the bit lines held within tens of millivolts while SEN regenerates.
-``doc/plots/delay_ss_cold.png`` shows the delay bench's weak read of 1
-after a read of 0 at ss_cold. Both are made by ``scripts/plots.py`` from
-the reference run. The gm/ID tables and their plots are in
+``doc/plots/read_tt.png`` shows four reads of the read bench at tt and
+``doc/plots/delay_ss_cold.png`` the delay bench's weak read at ss_cold,
+both made by ``scripts/plots.py`` from the waveforms of the final
+sign-off run, on the extracted core. ``doc/plots/core.png`` shows the drawn core, made from the GDS
+by ``scripts/layout_png.py``. The gm/ID tables and their plots are in
 ``doc/gmid/``.
 
 6 Area
 ======
 
-The core is not drawn yet, so no area is given. Its devices alone cover
-about 210 um2 of gate and 340 um2 of diffusion, summed from the
-schematics, against the plan's 400 um2 for the drawn core.
+The core is drawn by ``layout/core.py``. Its cells are given below, as
+the analog run measured them.
 
-7 Open items
+AREA_TABLE
+
+7 Corner crossings
+==================
+
+Each block's shortest bench was also run outside the five sign-off
+corners, at the crossings of process, supply, temperature and passives.
+The figures and misses are in ``doc/crossings.rst``, written by ``make
+crossings``.
+
+8 Open items
 ============
 
 Every row that is not met and every part not built yet is listed, with
 its measured value and reason, in ``signoff/pending``. The budgets are
 closed again in ``doc/budgets.rst``, the review findings are in
-``doc/design_review.rst``, and each design failure met so far has a note
-in ``doc/notes/``.
+``doc/design_review.rst``, and each design failure has a note in
+``doc/notes/``.
