@@ -827,7 +827,7 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     pair_p = {"A": island_p("A", "AB"), "B": island_p("AB", "A")}
     right = [(size["output_p_w"], [("A", L)] * 3, ["OUT", "VVDD", "OUT", "VVDD"], True, "VDD"),
              (size["output_p_w"], [("AB", L)] * 3, ["VVDD", "OUTB", "VVDD", "OUTB"], True, "VDD"),
-             (1.0, [("SENI", L)] * 3, ["VVDD", "A", "AB", "VVDD"], True, "VDD"),
+             (1.0, [("SENI", L)] * 3, ["VVDD", "AB", "A", "VVDD"], True, "VDD"),
              (2.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
              (1.75, [("SENB", 0.25)] * 4, ["SENI", "VDD", "SENI", "VDD", "SENI"], False, "VDD")]
     edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
@@ -997,8 +997,9 @@ PACKED = {"conveyor", "current_latch", "header", "output_latch"}
 PAIRS = {"current_latch": [("A", "AB"), ("XA", "XB"), ("YA", "YB"), ("SMA", "SMB"), ("OUT", "OUTB")]}
 # One more row of the latch channel is worth a layout whose latch nodes see alike neighbours.
 SPARE = {"current_latch": 1}
-# SENI rises as SENB falls at the start of a read, so their kicks on A and AB can cancel.
-SWINGS = {"current_latch": {"SENI": 1, "SENB": -1}}
+# SENB falls while xeq still shorts A to AB, so only the rise of SENI, which releases
+# them, leaves its kick on the latch.
+SWINGS = {"current_latch": {"SENI": 1}}
 CELLS = {"conveyor": conveyor, "current_latch": current_latch, "header": header, "output_latch": output_latch}
 
 
