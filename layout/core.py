@@ -730,7 +730,7 @@ LATCH = {
     "l":            0.35,
     "mirror_w":     5.0,         # xma, xmb: 16 fingers each, ABBAABBA
     "mirror_unit":  4,
-    "drains":       ["SMA", "XA", "XB", "SMB"],
+    "drains":       ["XB", "SMB", "SMA", "XA"],
     "resistor":     "sky130_fd_pr__res_high_po_2p85",
     "resistor_l":   6.65,
     "cross_n_w":    2.5,         # xna, xnb: 4 fingers each
@@ -757,11 +757,12 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     rail_n = RAIL + row_height(model, 2) + 0.5
     y_mirror = rail_n + 0.5
     mirror_top = y_mirror + size["mirror_w"]
-    # Every row of this band spans the mirror, so the rows are fixed, in the order that
-    # gives the two sides the same neighbours.
+    # Every row of this band spans the mirror, so the rows are fixed, mirrored about the
+    # middle. XB lies beside the substrate rail and XA beside the copies' gates, which
+    # offsets the heavier AB, so the reads of 0 and of 1 take the same time.
     order = {net: rank for rank, net in enumerate(size["drains"])}
     # These rows run the full width over the copies, so they are spread over the
-    # diffusion rather than packed, which keeps XA and XB off SMA and SMB.
+    # diffusion rather than packed, which keeps their couplings small.
     spread = snap((size["mirror_w"] - 1.0) / (len(order) - 1))
     drains = column(sheet, order, y_mirror + 0.5, 0, 80, None, spread)
     inputs = column(sheet, ranks(plan, "inputs", ["DL", "DLB"]), mirror_top + reach() + 0.35, 0, 80, "inputs")
