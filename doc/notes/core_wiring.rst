@@ -28,12 +28,15 @@ the devices, so new widths and finger counts drop into the tables.
 The current latch keeps its matching. The mirror copies are drawn in
 common centroid (ABBAABBA), and every run of one letter is an island on
 its own source (SMA or SMB), with a dummy island at each end. Their
-source rows are fixed in the order SMA, XA, XB, SMB and spread evenly
-over the copies' diffusion rather than packed, which keeps XA and XB
-1.07 um from their neighbours. The B rows are drawn as long as the A
-rows, which ABBAABBA puts at both ends, so XA and XB carry the same
-wire. The two source resistors (res_high_po_2p85,
-l = 6.65 um) lie side by side under the mirror. Their outer heads are
+drain and source rows are fixed in the order XB, SMB, SMA, XA from the
+substrate rail up and spread evenly over the copies' diffusion rather
+than packed, 1.33 um apart. XB lies beside the rail and XA beside the
+copies' gates. That order offsets the heavier AB and its larger SENI
+coupling, so the reads of 0 and of 1 take the same time on the delay
+bench. The B rows are drawn as long as the A rows, which ABBAABBA puts
+at both ends, so XA and XB carry the same length of wire. The two
+source resistors (res_high_po_2p85, l = 6.65 um) lie side by side under
+the mirror. Their outer heads are
 joined to the substrate rail with met1, and their inner heads reach the
 SMA and SMB rows through met2 columns. The cross-coupled NMOS are four
 islands of two fingers of 2.5 um (ABBA) between two dummies. The
@@ -42,14 +45,16 @@ straps of A and AB from both rows meet on the same lines and never
 cross. The separation devices sit beside the SEN buffer, so SENI stays
 short, and the equaliser xeqx lies between them with XA on its left and
 XB on its right, so the group is mirrored about its gate. The precharge
-devices and xeq form one diffusion (VVDD, A, AB, VVDD) under three SENI
+devices and xeq form one diffusion (VVDD, AB, A, VVDD) under three SENI
 gates, which is also mirrored. xs2p is four fingers of 1.75 um.
 
-SENI rises as SENB falls at the start of a read, so the PMOS row is slid
-to the place, within one track of the fewest, where the tracks of SENI
-and SENB beside A cancel against those beside AB. The other pairs (XA
-and XB, YA and YB, SMA and SMB, OUT and OUTB) break ties. A substrate rail still runs between the mirror and
-the latch row for the latch-up rule.
+SENB falls while xeq still shorts A to AB, so its kick is lost, and only
+the rise of SENI, which releases the pair, leaves a difference on A and
+AB. The PMOS row is therefore slid to the place, within one track of the
+fewest, where the SENI track lies beside A and AB for equal lengths. The
+other pairs (XA and XB, YA and YB, SMA and SMB, OUT and OUTB) break
+ties. A substrate rail still runs between the mirror and the latch row
+for the latch-up rule.
 
 The conveyor has the same two rows. The diode sinks are one
 common-centroid set of islands (ABBAABBA) with a dummy at each end, and
@@ -84,8 +89,7 @@ device is drawn as ten fingers of 3 um.
 All figures below were made on 2026-12-25 with `signoff run
 signoff/core.toml`, on Magic's extraction of each cell (capacitance
 only). DRC in both decks, LVS and the planted latch fault passed. The
-core rows are given in the table below. The schematic rows were not
-rerun after the resize.
+core rows are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +101,9 @@ rerun after the resize.
      - ff_hot
    * - latch_resolve
      - 0.75 ns
-     - 0.495 ns
-     - 0.773 ns
-     - 0.426 ns
+     - 0.503 ns
+     - 0.934 ns
+     - 0.433 ns
    * - output_latch_write
      - 0.35 ns
      - 0.231 ns
@@ -108,18 +112,35 @@ rerun after the resize.
    * - header_rail_rise
      - 2.0 ns
      - 0.915 ns
-     - 1.244 ns
+     - 1.243 ns
      - 0.763 ns
    * - conveyor_input_resistance
      - above 0
      - 4626 ohm
-     - 4597 ohm
-     - 7700 ohm
+     - 4599 ohm
+     - 7695 ohm
 
-The delay bench of the read path (`signoff sim signoff/readpath.toml
-delay --corner ss_cold`) gave 1.630 ns from SEN to DOUT on the
-extracted core and 1.215 ns on the schematics (`--schematic`), against
-1.5 ns.
+The latch bench reads 1 only. The delay of both polarities from SEN to
+DOUT was simulated on the read path at ss_cold with `signoff sim
+signoff/readpath.toml delay --corner ss_cold`, on the extracted core and
+with `--schematic`. The read of 0 is the delay bench itself (word 0,
+read 4, 10 uA at BLB while WL0 is high). The read of 1 was run on a copy
+of that bench outside the project, with the opposing current at BL
+following WL1 and the measurement on read 3. The results are given in
+the table below, against a limit of 1.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - read
+     - extracted
+     - schematic
+   * - 0 (read 4)
+     - 1.687 ns
+     - 1.187 ns
+   * - 1 (read 3)
+     - 1.702 ns
+     - 1.163 ns
 
 The cell sizes are listed in the table below. Their sum is 2063 um2,
 above the 1500 um2 goal.
@@ -169,23 +190,23 @@ net in the extraction.
      - 10.1 fF, 9.9 fF
    * - current latch
      - A, AB
-     - 10.0 fF, 10.7 fF
+     - 10.2 fF, 10.6 fF
    * - current latch
      - XA, XB
-     - 11.8 fF, 11.6 fF
+     - 11.4 fF, 12.1 fF
    * - current latch
      - SMA, SMB
-     - 13.5 fF, 12.8 fF
+     - 13.5 fF, 12.6 fF
    * - current latch
      - SENI
-     - 6.8 fF
+     - 6.9 fF
 
 XA and XB carried 14.7 fF and 14.6 fF with the copy-drain rows packed
 at 0.40 um.
 
-Note that a weak read at the latch bench is decided by less than a
-femtofarad of imbalance between the two sides. The remaining couplings
-that differ between the two sides are listed in the table below.
+Note that a weak read is decided by less than a femtofarad of imbalance
+between the two sides. The couplings that differ between the two sides
+are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -194,34 +215,38 @@ that differ between the two sides are listed in the table below.
      - A side
      - B side
    * - to SENI (A, AB)
-     - 0.70 fF
-     - 1.01 fF
+     - 0.80 fF
+     - 0.91 fF
    * - to SENB (A, AB)
      - 0.00 fF
-     - 0.38 fF
+     - 0.30 fF
    * - to VVDD (A, AB)
-     - 1.38 fF
+     - 1.40 fF
      - 1.02 fF
    * - to VSS (A, AB)
      - 2.02 fF
      - 2.34 fF
    * - to VSS (XA, XB)
-     - 0.88 fF
-     - 0.80 fF
+     - 1.05 fF
+     - 2.13 fF
+   * - to DL (XA), to DLB (XB)
+     - 2.50 fF
+     - 1.74 fF
    * - to VSS (YA, YB)
      - 1.24 fF
      - 0.44 fF
    * - to VSS (SMA, SMB)
-     - 3.50 fF
-     - 1.67 fF
+     - 2.23 fF
+     - 1.46 fF
 
-Counting SENB against SENI, A is kicked by 0.70 fF and AB by 0.63 fF of
-rising edge. With the PMOS row slid for the fewest tracks, AB ran beside
-SENI and A did not, AB was kicked by 0.42 fF more than A, and the latch
-row gave 0.700 ns at ss_cold and the delay bench 1.563 ns. Those faster
-figures came from the kick favouring the one polarity the latch bench
-reads, so a read of the other value on the extracted latch, which has
-not been simulated, would be slower by about as much.
+The SENI coupling sets the balance of the two reads. With the precharge
+diffusion in the order VVDD, A, AB, VVDD, the copy rows in the order
+SMA, XA, XB, SMB and the PMOS row slid for SENI against SENB, AB was
+coupled to SENI by 0.31 fF more than A. The read of 0 then took 1.855 ns
+and the read of 1 1.596 ns on the extracted core, and the latch row was
+0.756 ns at ss_cold. Because the latch bench reads the polarity that
+this imbalance favoured, its row rose as the two reads were brought
+together.
 
 4 Poly resistors
 ----------------
@@ -247,8 +272,12 @@ as drawn.
 5 Open items
 ------------
 
-The latch row misses at ss_cold by 0.023 ns on the extracted core, and
-the delay row of the read path by 0.13 ns. The schematics meet the
-delay row at 1.215 ns, so the wiring adds 0.42 ns. The core area is
-563 um2 above its goal, and the conveyor's resistor row leaves 6.7 um of
-the cell's width unused beside it.
+Both reads miss the delay row at ss_cold on the extracted core, by
+0.19 ns for the read of 0 and 0.20 ns for the read of 1, and the latch
+row misses by 0.18 ns. The wiring adds about 0.5 ns to each read. On the
+earlier drawing, a copy of the delay bench outside the project, with
+every extracted coupling of A and AB removed, took 1.48 ns for the read
+of 0 against 1.855 ns with them, so the wire of the latch nodes (3.7 fF
+between A and AB alone) is the largest share. The core area is 563 um2 above its goal,
+and the conveyor's resistor row leaves 6.7 um of the cell's width unused
+beside it.
