@@ -32,12 +32,10 @@ iout xdut.rblb 0 pwl(0 0 30n 0 30.1n 1u 60n 1u 60.1n -1u)
 
 .control
 set num_threads=1
+* The extracted conveyor renumbers its devices, so only nets and the
+* schematic column select are probed here; conveyor_margins.sp takes the
+* conveyor's own device margins on the schematic.
 save v(xdut.rbl) v(xdut.rblb) v(xdut.bl) v(xdut.blb) v(xdut.dl) v(xdut.dlb)
-+ @m.xdut.xcv.xp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcv.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xcv.xp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcv.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xcv.xn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcv.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xcv.xn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcv.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xcv.xp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcv.xp2.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsel.xlb1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsel.xlb1.msky130_fd_pr__pfet_01v8[vdsat]
 tran 10p 90n
@@ -51,36 +49,14 @@ let rin = ((pos_rbl - pos_rblb) - (neg_rbl - neg_rblb)) / 2u
 echo "rin_ohm = $&rin"
 
 * margins to saturation at the read point, before the step
-meas tran p1_vds  find @m.xdut.xcv.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]   at=29n
-meas tran p1_sat  find @m.xdut.xcv.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=29n
-meas tran p2_vds  find @m.xdut.xcv.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]   at=29n
-meas tran p2_sat  find @m.xdut.xcv.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=29n
-meas tran n1_vds  find @m.xdut.xcv.xn1.msky130_fd_pr__nfet_01v8_lvt[vds]   at=29n
-meas tran n1_sat  find @m.xdut.xcv.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=29n
-meas tran n2_vds  find @m.xdut.xcv.xn2.msky130_fd_pr__nfet_01v8_lvt[vds]   at=29n
-meas tran n2_sat  find @m.xdut.xcv.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=29n
 meas tran la_vds  find @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vds]     at=29n
 meas tran la_sat  find @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vdsat]   at=29n
 meas tran lb_vds  find @m.xdut.xsel.xlb1.msky130_fd_pr__pfet_01v8[vds]     at=29n
 meas tran lb_sat  find @m.xdut.xsel.xlb1.msky130_fd_pr__pfet_01v8[vdsat]   at=29n
-meas tran p1_id   find @m.xdut.xcv.xp1.msky130_fd_pr__pfet_01v8_lvt[id]    at=29n
-meas tran p2_id   find @m.xdut.xcv.xp2.msky130_fd_pr__pfet_01v8_lvt[id]    at=29n
-let margin_p1 = (abs(p1_vds) - abs(p1_sat)) * 1000
-let margin_p2 = (abs(p2_vds) - abs(p2_sat)) * 1000
-let margin_n1 = (abs(n1_vds) - abs(n1_sat)) * 1000
-let margin_n2 = (abs(n2_vds) - abs(n2_sat)) * 1000
 let margin_la = (abs(la_vds) - abs(la_sat)) * 1000
 let margin_lb = (abs(lb_vds) - abs(lb_sat)) * 1000
-let i_p1 = abs(p1_id) * 1e6
-let i_p2 = abs(p2_id) * 1e6
-echo "p1_sat_margin_mv = $&margin_p1"
-echo "p2_sat_margin_mv = $&margin_p2"
-echo "n1_sat_margin_mv = $&margin_n1"
-echo "n2_sat_margin_mv = $&margin_n2"
 echo "load_bl_sat_margin_mv = $&margin_la"
 echo "load_blb_sat_margin_mv = $&margin_lb"
-echo "p1_current_ua = $&i_p1"
-echo "p2_current_ua = $&i_p2"
 
 * balance: no word selected, both sides at the load current
 alter @vwl0[pwl] = [ 0 0 90n 0 ]
@@ -89,11 +65,7 @@ meas tran bal_pos_rbl  find v(xdut.rbl)  at=59n
 meas tran bal_pos_rblb find v(xdut.rblb) at=59n
 meas tran bal_neg_rbl  find v(xdut.rbl)  at=89n
 meas tran bal_neg_rblb find v(xdut.rblb) at=89n
-meas tran bal_p1_id    find @m.xdut.xcv.xp1.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
-meas tran bal_p2_id    find @m.xdut.xcv.xp2.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
 let rin_balance = ((bal_pos_rbl - bal_pos_rblb) - (bal_neg_rbl - bal_neg_rblb)) / 2u
-let i_bal = (abs(bal_p1_id) + abs(bal_p2_id)) / 2 * 1e6
 echo "rin_balance_ohm = $&rin_balance"
-echo "balance_current_ua = $&i_bal"
 .endc
 .end

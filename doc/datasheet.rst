@@ -131,7 +131,39 @@ by ``scripts/layout_png.py``. The gm/ID tables and their plots are in
 The core is drawn by ``layout/core.py``. Its cells are given below, as
 the analog run measured them.
 
-AREA_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - height
+     - area
+   * - conveyor
+     - 26.21 um
+     - 41.08 um
+     - 1076.6 um2
+   * - current_latch
+     - 26.54 um
+     - 25.82 um
+     - 685.1 um2
+   * - header
+     - 11.36 um
+     - 11.29 um
+     - 128.3 um2
+   * - output_latch
+     - 14.06 um
+     - 12.29 um
+     - 172.9 um2
+   * - core, cells stacked
+     - 26.54 um
+     -
+     - 2062.9 um2
+
+The cells are stacked in one column, so the core is 26.5 um wide against
+the plan's 40 um. Its area is over the plan's budget of 1,500 um2,
+because the conveyor's four matched 14.5 um poly resistors and their
+dummies take about 400 um2. The figures are from ``signoff run
+signoff/core.toml`` of 2026-12-25.
 
 7 Corner crossings
 ==================

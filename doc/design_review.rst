@@ -231,7 +231,8 @@ named in the README unless a row says otherwise.
        10 uA covers it. The current follows the word line of the measured
        read, because an offset draws no current from an idle column.
      - ``delay`` at ss_cold; ``offset_mean`` and ``offset_sigma`` at every
-       corner (30 samples).
+       corner (30 samples). Open: the delay is 1.687 ns on the extracted
+       core and sigma reaches 2.02 uA at ss_cold; the mean meets its row.
    * - DR-14
      - The load current ran 1.37 to 2.71 times the cell current, because
        the replica's access drain sat at VB.
@@ -239,31 +240,34 @@ named in the README unless a row says otherwise.
      - The replica cell draws from a low-Vt PMOS diode through a cascode
        held at the bit-line level of a conveyor-stack reference, and is
        mirrored into the VB diode.
-     - ``load_to_cell`` (1.2 to 1.5) at every corner.
+     - ``load_to_cell`` (1.2 to 1.5) at every corner. Met, 1.22 to 1.38.
    * - DR-15
      - The bit lines swung 0.5 V in common mode at every CL edge.
      - major
      - A clamp holds BL and BLB at a reference level while the path is
        awake and CL and WE are low. RBL and RBLB rest at VDDA in sleep.
-     - ``bitline_difference`` at every corner; see the bit-line notes.
+     - ``bitline_difference`` at every corner. Open: the common-mode step
+       is gone, but the degenerated conveyor's input resistance leaves
+       119 to 187 mV at SEN.
    * - DR-16
      - The offset shares ran in weak inversion and settled too slowly.
      - major
      - N1, N2, P1, P2 and the mirror copies carry matched kit poly
        resistors (gm R about 1.4), budgeted pair by pair.
-     - ``offset_sigma`` at every corner; ``make sensitivity``.
+     - ``offset_sigma`` at every corner; ``make sensitivity``. Open:
+       1.50 to 2.02 uA; the sense margin is 1.46.
    * - DR-17
      - The applied-offset row ran at tt only.
      - minor
      - Replaced by ``offset_mean`` and ``offset_sigma`` at every corner.
-     - those rows.
+     - those rows. Fixed.
    * - DR-18
      - DOUT dips below VSS and rises above VDD through the driver's
        gate-drain capacitance at SEN edges.
      - minor
      - The DOUT driver keeps its slowed gate edge, and the read bench
        judges DOUT only against moves of 10% of VDD the wrong way.
-     - ``function`` at every corner.
+     - ``function`` at every corner. Met, 32 of 32 reads at every corner.
    * - DR-19
      - A replica at the bit-line level needs a loop or an equivalent
        structure with its start-up and settling shown.
@@ -273,24 +277,26 @@ named in the README unless a row says otherwise.
        edge, and two off devices or one off plain-Vt device in every
        sleep path.
      - ``replica_start`` and ``bias_settled_at_wake`` at ss_cold and
-       sf_cold; ``load_to_cell``; ``sleep_current``.
+       sf_cold; ``load_to_cell``; ``sleep_current``. Open: VB is 12 to
+       18 mV off at the first CL edge against 4 mV; sleep and ratio met.
    * - DR-20
      - Degeneration of N1 and N2 alone would make the conveyor latch at
        balance, unseen by the row at the read point.
      - major
      - P1 and P2 carry the same resistors as N1 and N2.
      - ``conveyor_balance`` (rin at balance, no word selected) and
-       ``conveyor_stability`` at every corner.
+       ``conveyor_stability`` at every corner. Met.
    * - DR-21
      - The energy row left out the charge of the IP's own input pins.
      - major
      - The energy bench counts the charge that the drivers push into CL,
        SEN, SLEEP, WE, DIN and the word lines through 0 V sense sources.
-     - ``energy`` at tt (``pins_share_pj``).
+     - ``energy`` at tt (``pins_share_pj``). Counted (0.26 pJ); the row
+       is open at 2.90 pJ.
    * - DR-22
      - A header at a fifth of its width would still pass the wake row.
      - minor
      - Project row on VVDD's rise to 95% within 2 ns, and the planted
        header fault aimed at it.
      - ``vvdd_rise`` at ss_cold and sf_cold; the header fault in
-       ``signoff/readpath.toml``.
+       ``signoff/readpath.toml``. Met, and the fault is caught.

@@ -28,7 +28,8 @@ CROSSINGS = [
 # shortest bench of each block
 BENCHES = [
     ("cell",     "bitcell, column, column_select (replica ratio)"),
-    ("conveyor", "conveyor (input resistance, saturation)"),
+    ("conveyor", "conveyor (input resistance)"),
+    ("conveyor_margins", "conveyor (margins to saturation)"),
     ("delay",    "current_latch, output_latch"),
     ("wake",     "header"),
     ("sleep",    "every block in sleep"),

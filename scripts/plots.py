@@ -51,14 +51,14 @@ def delay_plot(run, out):
     """The weak read of the delay bench at ss_cold."""
     waves = load(run / "spec" / "delay" / "ss_cold" / "delay.dat", DELAY_COLUMNS)
     time = waves.time * 1e9
-    window = (time > 40) & (time < 50)
+    window = (time > 50) & (time < 60)
     figure, axis = plt.subplots(figsize=(6, 3))
     for name in ("cl", "sen", "dout"):
         axis.plot(time[window], waves[name][window], label=name.upper())
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
     axis.legend(loc="center right", fontsize=7)
-    finish(figure, "Read 3 against the applied offset, ss_cold, extracted core", "ss_cold", "delay",
+    finish(figure, "Read 4 (a 0) against the applied offset, ss_cold, extracted core", "ss_cold", "delay",
            out / "delay_ss_cold.png", 0.04)
 
 

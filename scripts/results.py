@@ -12,7 +12,11 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold"]
-NETLIST = {"layout": "extracted", "schematic": "schematic"}
+# what each configuration simulates
+NETLISTS = {
+    "readpath": "the drawn core extracted (capacitance only), the column, column select and write driver as schematics",
+    "core":     "each drawn cell extracted (capacitance only)",
+}
 
 
 def load(config):
@@ -23,13 +27,11 @@ def load(config):
     if spec is None:
         raise SystemExit(f"results: {config} has no spec check in its report")
     values = defaultdict(dict)
-    netlists = defaultdict(set)
     with open(folder / "spec" / "values.csv") as stream:
         for line in csv.DictReader(stream):
-            corner = line["where"].split()[0]
+            corner = re.split(r"[ ,]", line["where"])[0]
             values[line["row"]][corner] = (float(line["value"]), line["unit"])
-            netlists[line["row"]].add(NETLIST.get(line["netlist"], line["netlist"]))
-    return report, spec["items"], values, netlists
+    return report, spec["items"], values
 
 
 def limit_of(text):
@@ -52,16 +54,18 @@ def figure(value):
 
 
 def table(config, date):
-    report, items, values, netlists = load(config)
-    lines = [f"Configuration ``{config}``, run of {date}, verdict "
-             f"``SIGNOFF {report['verdict']}``. A dash marks a corner where the row's "
-             "bench does not run.", "",
+    report, items, values = load(config)
+    if config not in NETLISTS:
+        raise SystemExit(f"results: no netlist description for {config}")
+    lines = [f"Configuration ``{config}``, ``signoff run`` of {date}, verdict "
+             f"``SIGNOFF {report['verdict']}``, on {NETLISTS[config]}. A dash marks a "
+             "corner where the row's bench does not run.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - row", "     - limit"]
     corners = [corner for corner in CORNERS
                if any(corner in values.get(item["name"], {}) for item in items)]
     lines += [f"     - {corner}" for corner in corners]
-    lines += ["     - unit", "     - netlist", "     - status"]
+    lines += ["     - unit", "     - status"]
     for item in items:
         row = item["name"]
         if not values.get(row):
@@ -70,8 +74,16 @@ def table(config, date):
         lines += [f"   * - {row}", f"     - {limit_of(item['text'])}"]
         lines += [f"     - {figure(values[row][corner]) if corner in values[row] else '-'}"
                   for corner in corners]
-        lines += [f"     - {unit}", f"     - {', '.join(sorted(netlists[row]))}",
-                  f"     - {status_of(item)}"]
+        lines += [f"     - {unit}", f"     - {status_of(item)}"]
+    listed = {item["name"] for item in items}
+    for row in values:
+        if row in listed:
+            continue
+        unit = next(iter(values[row].values()))[1]
+        lines += [f"   * - {row}", "     - stretch"]
+        lines += [f"     - {figure(values[row][corner]) if corner in values[row] else '-'}"
+                  for corner in corners]
+        lines += [f"     - {unit}", "     - printed, gates nothing"]
     goals = report["checks"].get("goals", {}).get("items", [])
     if goals:
         lines += ["", "The goals of the run are given below.", "",

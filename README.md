@@ -26,39 +26,40 @@ SystemVerilog sequencer on a 400 MHz clock runs the column.
 
 ## Results
 
-Every figure below is from the transistor schematics with junction areas
-and estimated wire loads, simulated by `signoff run signoff/readpath.toml`
-on 2026-12-25, the reference run. No layout is drawn yet, so no figure is
-from an extracted netlist. The table gives the worst corner of each row,
-and the last line of the run is `SIGNOFF OPEN`.
+Every figure below comes from `signoff run signoff/readpath.toml` and
+`signoff run signoff/core.toml` of 2026-12-25, the final run. The read
+path's rows simulate the drawn core (conveyor, current latch, header and
+output latch) from its extracted layout, capacitance only, and the
+column, column select and write driver from their schematics with
+junction areas and estimated wire loads. The crossings are schematic
+runs. The table gives the worst corner of each row. The last line of
+each run is `SIGNOFF OPEN`: every row that fails is listed in
+`signoff/pending`. Every row at every corner is in `doc/results.rst`.
 
-| row | limit | result | worst corner | status |
-|---|---|---|---|---|
-| whole-circuit read of a pattern and its inverse at tt (function_typical) | 32 reads | 32 | tt | met |
-| the same at every corner (function) | 32 reads | 32 | all five | met |
-| SEN to DOUT, weak read with 10 uA applied against it (delay) | 1.5 ns | 1.371 ns | ss_cold | met at the applied offset; measured 6 sigma is 15 to 20 uA |
-| SLEEP falling to valid DOUT, smallest passing wait (wake) | 10 ns | 6.06 ns, wait 0 | ss_cold | met |
-| BL to BLB while sensing (bitline_difference) | 50 mV | 62.1 mV | sf_cold | not met (38 to 62 mV) |
-| read-path current in sleep, array excluded (sleep_current) | 50 nA | 0.76 nA | ff_hot | met |
-| energy a read at 100 MHz (energy) | 2.0 pJ | 2.42 pJ | tt | not met |
-| sense margin (goal sense_margin) | 1.0 | 0.88 | ff_hot sigma | not met |
-| offset sigma, 30 samples (offset_sigma_*) | none | 2.49 to 3.35 uA | ff_hot | printed |
-| cell read current (cell_read_current) | none | 17.65 uA | ss_cold | printed |
-| leakage of 15 cells (cell_leakage) | none | 0.049 nA | ff_hot | printed |
-| conveyor input resistance (conveyor_stability) | above 0 | 1615 ohm | ff_hot | met |
-| delay change with twice the bit-line capacitance (delay_bitline_cap) | 15% | 0.47% | ss_cold | met (stretch) |
-| SEN to DOUT at 1.0 ns (delay_stretch) | 1.0 ns | 1.371 ns | ss_cold | not met (stretch) |
-| load over cell current, project row (load_to_cell) | 1.2 | 1.37 | sf_cold | met |
-| conveyor margins to saturation, project rows | 0 mV | 45 mV (P1) | ff_hot | met |
-| VVDD at the SLEEP edge, project row (rail_collapsed_at_wake) | 100 mV | 0.07 mV | fs_cold | met |
-| offset sigma against the applied 10 uA, project row (offset_within_applied) | 1.667 uA | 3.12 uA | tt | not met |
-| offset sigma at ff_hot, project row (offset_budget_ff_hot) | 2.5 uA | 3.35 uA | ff_hot | not met |
-| real-number model against transistors (model_agreement) | 15% | not built | | pending |
-| sequencer bench, reset test, flow (logic_*) | | not built | | pending |
+| row | limit | result | worst corner | netlist | status |
+|---|---|---|---|---|---|
+| write and read back 32 words (function, function_typical) | 32 reads | 32 | all five | extracted core | met |
+| SEN to DOUT, read of 0 against 10 uA (delay) | 1.5 ns | 1.687 ns | ss_cold | extracted core | open (1.187 ns on the schematic) |
+| SLEEP falling to valid DOUT, smallest passing wait (wake) | 10 ns | 6.08 ns, wait 0 | ss_cold | extracted core | met |
+| BL to BLB while sensing (bitline_difference) | 50 mV | 187 mV | ss_cold | extracted core | open |
+| read-path current in sleep (sleep_current) | 50 nA | 40.2 nA | ff_hot | extracted core | met |
+| energy a read at 100 MHz, input pins counted (energy) | 2.0 pJ | 2.90 pJ | tt | extracted core | open |
+| sense margin (goal) | 1.0 | 1.46 | sigma at ss_cold | extracted core | met |
+| offset mean, 30 samples (offset_mean, project) | within 1 uA | -0.51 uA | every corner | extracted core | met |
+| offset sigma, 30 samples (offset_sigma, project) | 1.5 uA | 2.02 uA | ss_cold | extracted core | open |
+| load over cell current (load_to_cell, project) | 1.2 to 1.5 | 1.22 to 1.38 | sf_cold | schematic column select | met |
+| VVDD to 95% after SLEEP falls (vvdd_rise, project) | 2 ns | 1.29 ns | ss_cold | extracted core | met |
+| VB 2.5 ns after waking (replica_start, project) | 4 mV | 17.8 mV | sf_cold | schematic column select | open |
+| conveyor input resistance at the read point and at balance | above 0 | positive | every corner | extracted core | met |
+| delay change with twice the bit-line capacitance (stretch) | 15% | 1.58% | ss_cold | extracted core | met |
+| core cells: DRC (KLayout and Magic), LVS, extraction | clean | clean | four cells | layout | met |
+| core area (goal of the plan) | 1,500 um2 | 2,063 um2 | | layout | open |
+| real-number model, sequencer bench, reset test, flow | | not built | | | pending |
 
-Rows that are not met stand in `signoff/pending` with their measured
-values, together with every part not built yet (the real-number model, the
-sequencer's own benches and flow, the drawn core and the planted faults).
+The core is drawn by `layout/core.py` into `build/gds/`, 26.5 um wide at
+most, and `doc/plots/core.png` shows it. `make crossings` ran the
+shortest benches at the crossings outside the five corners, and
+`doc/crossings.rst` records them with their misses.
 
 ## Tools and use
 
@@ -73,6 +74,9 @@ failed is on the pending list.
 | `make read` | builds the sequencer's co-simulation and runs the whole-circuit read at tt, printing its figures |
 | `make test` | runs pytest, then `signoff run` on each configuration in `signoff/` |
 | `.ci/run` | installs the Python packages into `build/venv`, runs `make test`, and prints `signoff/pending` and its run time |
+| `make crossings` | runs the shortest benches at the corner crossings and writes `doc/crossings.rst` (outside CI, about 16 minutes on 8 cores) |
+| `make sensitivity`, `make noise` | offset share of each matched pair, and the noise estimate, recorded in `doc/budgets.rst` |
+| `make layout`, `make png` | draws the core into `build/gds/`, and its picture `doc/plots/core.png` |
 
 ## Layout of the project
 
@@ -80,9 +84,10 @@ failed is on the pending list.
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `column.spice` is typed out by `scripts/column.py` |
 | `rtl/` | the sequencer |
+| `layout/` | `core.py`, the gdstk script that draws the core |
 | `benches/` | ngspice benches, the co-simulation wrapper and drivers, the wake bench's runner |
 | `readpath/` | waveform measurements used by the benches |
-| `scripts/` | gm/ID tables, column netlist and datasheet plots |
-| `signoff/` | configuration, locked limits copy and the pending list |
+| `scripts/` | gm/ID tables, column netlist, crossings, offset shares, noise, results tables and plots |
+| `signoff/` | the read path's and the core's configurations, locked limits copy and the pending list |
 | `doc/` | datasheet, budgets, review table, design notes, gm/ID tables and plots |
-| `tests/` | pytest cases and the wrapper's Icarus check |
+| `tests/` | pytest cases, the wrapper's Icarus check and the planted faults' patches |
