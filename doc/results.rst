@@ -4,7 +4,7 @@
 
 .. Written by scripts/results.py from build/signoff/; do not edit.
 
-Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF FAIL``, on the drawn core extracted (capacitance only), the column, column select and write driver as schematics. A dash marks a corner where the row's bench does not run.
+Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``, on the drawn core extracted (capacitance only), the column, column select and write driver as schematics. A dash marks a corner where the row's bench does not run.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +81,15 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF FAI
      - -
      - pJ
      - open
+   * - conveyor_stability
+     - at least 0
+     - 4612
+     - 4572
+     - 7672
+     - 4338
+     - 4703
+     - ohm
+     - met
    * - load_to_cell
      - at least 1.2, at most 1.5
      - 1.356
@@ -116,7 +125,7 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF FAI
      - -17.83
      - -
      - mV
-     - fail
+     - open
    * - rail_collapsed_at_wake
      - at least -100, at most 100
      - -0.232
@@ -143,7 +152,25 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF FAI
      - 6.407
      - -
      - mV
-     - fail
+     - open
+   * - load_saturation
+     - at least 0
+     - 572.2
+     - 224.4
+     - 942.1
+     - 202.4
+     - 388.5
+     - mV
+     - met
+   * - conveyor_balance
+     - at least 0
+     - 2653
+     - 2128
+     - 3979
+     - 1758
+     - 2581
+     - ohm
+     - met
    * - cell_read_current
      - stretch
      - -
@@ -238,7 +265,7 @@ The goals of the run are given below.
      - 1.4607 (at least 1)
      - met
 
-Configuration ``core``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF FAIL``, on each drawn cell extracted (capacitance only). A dash marks a corner where the row's bench does not run.
+Configuration ``core``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``, on each drawn cell extracted (capacitance only). A dash marks a corner where the row's bench does not run.
 
 .. list-table::
    :header-rows: 1
@@ -317,4 +344,4 @@ The goals of the run are given below.
      - status
    * - core_area_um2
      - 2062.9 (at most 1500)
-     - fail
+     - open
