@@ -43,7 +43,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "core.png"))
     parser.add_argument("--cells", nargs="*", default=CELLS)
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=480)
     args = parser.parse_args()
 
     layout, top = stacked(args.cells, 1.0)
