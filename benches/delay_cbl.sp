@@ -24,16 +24,19 @@ xbl  xcbl.bl  vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xblb xcbl.blb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * opposing current at BLB while word 0 (holding 0) is read
-* The offset's mean is positive (offset bench at ss_cold), so a read of 0
-* is the weaker polarity. ioffset is the worst-case offset, the mean plus
-* six sigma: the rows offset_mean (|mean| at most 1 uA) and offset_sigma
-* (sigma at most 1.5 uA) hold it within 10 uA at every corner. An offset
-* draws no current from an idle column, so ioffset follows WL0 and does
-* not load the clamp. ileak is the leakage of fifteen cells at ff_hot
-* (cell bench, 0.05 nA), rounded up; they hold 1 and leak on BLB.
+* The offset's mean is positive on the schematics (offset bench at
+* ss_cold), so a read of 0 is taken as the weaker polarity. ioffset is
+* the worst-case offset, the mean plus six sigma, from the largest
+* measured figures of the extracted core (|mean| 0.51 uA and sigma
+* 2.02 uA at ss_cold, 30 samples, 2026-12-25), rounded up. The rows
+* offset_mean and offset_sigma hold the design to 1 and 1.5 uA, which
+* would bring it to 10 uA. An offset draws no current from an idle
+* column, so ioffset follows WL0 and does not load the clamp. ileak is
+* the leakage of fifteen cells at ff_hot (cell bench, 0.05 nA), rounded
+* up; they hold 1 and leak on BLB.
 bopp  xdut.blb 0 i = {ileak} + {ioffset} * max(0, min(1, v(wl0) / {vdd}))
 bopp2 xcbl.blb 0 i = {ileak} + {ioffset} * max(0, min(1, v(wl0) / {vdd}))
-.param ioffset = 10u
+.param ioffset = 12.7u
 .param ileak   = 0.1n
 
 * awake rail, DOUT low

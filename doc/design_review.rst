@@ -226,13 +226,14 @@ named in the README unless a row says otherwise.
      - The delay row was met under 10 uA of applied offset, below the
        measured 6 sigma of 15 uA at ss_cold.
      - blocker
-     - The applied current is the mean plus six sigma. Project rows hold
-       the mean within 1 uA and sigma within 1.5 uA at every corner, so
-       10 uA covers it. The current follows the word line of the measured
+     - The applied current is the measured mean plus six sigma. Project
+       rows hold the mean within 1 uA and sigma within 1.5 uA at every
+       corner, which would bring it to 10 uA. The current follows the word line of the measured
        read, because an offset draws no current from an idle column.
      - ``delay`` at ss_cold; ``offset_mean`` and ``offset_sigma`` at every
-       corner (30 samples). Open: the delay is 1.687 ns on the extracted
-       core and sigma reaches 2.02 uA at ss_cold; the mean meets its row.
+       corner (30 samples). Open: sigma reaches 2.02 uA at ss_cold, so the
+       bench applies the measured 12.7 uA, and the delay is 1.920 ns on
+       the extracted core; the mean meets its row.
    * - DR-14
      - The load current ran 1.37 to 2.71 times the cell current, because
        the replica's access drain sat at VB.

@@ -40,7 +40,7 @@ each run is `SIGNOFF OPEN`: every row that fails is listed in
 | row | limit | result | worst corner | netlist | status |
 |---|---|---|---|---|---|
 | write and read back 32 words (function, function_typical) | 32 reads | 32 | all five | extracted core | met |
-| SEN to DOUT, read of 0 against 10 uA (delay) | 1.5 ns | 1.687 ns | ss_cold | extracted core | open (1.187 ns on the schematic) |
+| SEN to DOUT, read of 0 against the measured mean + 6 sigma, 12.7 uA (delay) | 1.5 ns | 1.920 ns | ss_cold | extracted core | open (1.687 ns against 10 uA) |
 | SLEEP falling to valid DOUT, smallest passing wait (wake) | 10 ns | 6.08 ns, wait 0 | ss_cold | extracted core | met |
 | BL to BLB while sensing (bitline_difference) | 50 mV | 187 mV | ss_cold | extracted core | open |
 | read-path current in sleep (sleep_current) | 50 nA | 40.2 nA | ff_hot | extracted core | met |
