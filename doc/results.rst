@@ -39,7 +39,7 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
    * - delay
      - at most 1.5
      - -
-     - 1.687
+     - 1.92
      - -
      - -
      - -
@@ -237,7 +237,7 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
    * - delay_stretch
      - stretch
      - -
-     - 1.687
+     - 1.92
      - -
      - -
      - -
@@ -245,11 +245,11 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - printed, gates nothing
    * - delay_bitline_cap
      - stretch
-     - 0.889
-     - 1.584
-     - 1.283
-     - 0.763
-     - 0.415
+     - 0.691
+     - 5.034
+     - 1.154
+     - 0.424
+     - 3.426
      - %
      - printed, gates nothing
 

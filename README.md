@@ -28,7 +28,7 @@ SystemVerilog sequencer on a 400 MHz clock runs the column.
 
 Every figure below comes from `signoff run signoff/readpath.toml` and
 `signoff run signoff/core.toml` of 2026-12-25, the final run: `.ci/run`
-on a clean clone with an empty HOME, which took 1479 s on 8 cores. The read
+on a clean clone with an empty HOME, which took 1604 s on 8 cores. The read
 path's rows simulate the drawn core (conveyor, current latch, header and
 output latch) from its extracted layout, capacitance only, and the
 column, column select and write driver from their schematics with
