@@ -16,7 +16,7 @@ import shutil
 import subprocess
 import sys
 
-from sensitivity import ROOT, nominal_netlist
+from sensitivity import ROOT, fresh_work, nominal_netlist
 
 
 def main():
@@ -25,11 +25,7 @@ def main():
     parser.add_argument("--work", default="build/noise")
     args = parser.parse_args()
 
-    work = ROOT / args.work / args.corner
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-
+    work = fresh_work(args.work, args.corner)
     head, _ = nominal_netlist(args.corner, work)
     models = head[:head.index(".ends readpath")] + ".ends readpath\n"
     temp = re.search(r"^\.temp\s+(\S+)", head, re.M)

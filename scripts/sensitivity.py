@@ -172,6 +172,15 @@ def run(deck):
 # Netlist
 # --------------------------------------------------------------
 
+def fresh_work(folder, corner):
+    """An emptied run folder for one corner under the project root."""
+    work = ROOT / folder / corner
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    return work
+
+
 def nominal_netlist(corner, work):
     """The offset bench as signoff writes it at the corner, mismatch off.
 
@@ -207,11 +216,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args()
 
-    work = ROOT / args.work / args.corner
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-
+    work = fresh_work(args.work, args.corner)
     head, tail = nominal_netlist(args.corner, work)
 
     sizes = read_sizes()

@@ -338,12 +338,17 @@ def test_wake_picks_smallest_correct_wait(tmp_path, order):
     assert result["vvdd_at_wake_mv"] == pytest.approx(1500, abs=0.1)
 
 
+def wake_in_order(paths, waits, order):
+    """measure_wake over the files taken in the given order."""
+    return measure.measure_wake([paths[i] for i in order], [waits[i] for i in order], VDD)
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_wake_takes_time_of_the_smallest_wait(tmp_path, order):
     paths = [wake_file(tmp_path / "wait3.txt", correct=True, vvdd_at_wake=0.9, wake_to_cross=7.0),
              wake_file(tmp_path / "wait5.txt", correct=True, vvdd_at_wake=1.1, wake_to_cross=6.0)]
     waits = [3, 5]
-    result = measure.measure_wake([paths[i] for i in order], [waits[i] for i in order], VDD)
+    result = wake_in_order(paths, waits, order)
     assert result["wait_cycles"] == 3
     assert result["sleep_to_dout_ns"] == pytest.approx(7.0, abs=1e-3)
     assert result["vvdd_at_wake_mv"] == pytest.approx(1100, abs=0.1)
@@ -355,7 +360,7 @@ def test_wake_rail_rise_is_the_slowest_run(tmp_path, order):
     paths = [wake_file(tmp_path / "wait0.txt", correct=True, vvdd_at_wake=0.0, vvdd_full=7.0),
              wake_file(tmp_path / "wait1.txt", correct=True, vvdd_at_wake=0.0, vvdd_full=9.0)]
     waits = [0, 1]
-    result = measure.measure_wake([paths[i] for i in order], [waits[i] for i in order], VDD)
+    result = wake_in_order(paths, waits, order)
     assert result["vvdd_rise_ns"] == pytest.approx(0.95 * 4.0, abs=2e-3)
 
 
@@ -364,7 +369,7 @@ def test_wake_bias_step_is_against_the_longest_wait(tmp_path, order):
     paths = [wake_file(tmp_path / "wait0.txt", correct=True, vvdd_at_wake=0.0, vb_at_cl=0.380),
              wake_file(tmp_path / "wait7.txt", correct=True, vvdd_at_wake=0.0, vb_at_cl=0.395)]
     waits = [0, 7]
-    result = measure.measure_wake([paths[i] for i in order], [waits[i] for i in order], VDD)
+    result = wake_in_order(paths, waits, order)
     assert result["wait_cycles"] == 0
     assert result["vb_step_mv"] == pytest.approx(15.0, abs=0.05)
 
