@@ -12,7 +12,6 @@ the one that the rows use.
 import argparse
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
