@@ -58,7 +58,7 @@ each run is `SIGNOFF OPEN`: every row that fails is listed in
 | real-number model, sequencer bench, reset test, flow | | not built | | | pending |
 
 The core is drawn by `layout/core.py` into `build/gds/`, 26.5 um wide at
-most, and `doc/plots/core.png` shows it. `make crossings` ran the
+most (`signoff run signoff/core.toml`, same run), and `doc/plots/core.png` shows it. `make crossings` ran the
 shortest benches at the crossings outside the five corners, and
 `doc/crossings.rst` records them with their misses.
 
