@@ -3,18 +3,25 @@
 # ==============================================================
 
 PYTHON  ?= python3
+SETUP   := build/venv/.packages
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: build read test pytest signoff gmid column layout png crossings sensitivity noise clean
+.PHONY: setup build read test pytest signoff gmid column layout png crossings sensitivity noise clean
 
 # --------------------------------------------------------------
 # Build
 # --------------------------------------------------------------
 
-build: $(VVP) column layout
+setup: $(SETUP)
+
+$(SETUP): scripts/setup.sh
+	scripts/setup.sh
+
+build: $(SETUP) $(VVP) column layout
 
 $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 	mkdir -p $(dir $@)
@@ -37,8 +44,12 @@ gmid:
 # Main job: whole-circuit read at tt
 # --------------------------------------------------------------
 
+# The plot is made even when a row misses, and make then fails with
+# signoff's status.
 read: build
-	signoff sim signoff/readpath.toml read --corner tt --schematic --out build/read
+	@status=0; signoff sim signoff/readpath.toml read --corner tt --out build/read || status=$$?; \
+	$(PYTHON) scripts/plots.py --run build/read --out build/read --only read || exit 1; \
+	echo "read waveforms: build/read/read_tt.png"; exit $$status
 
 # --------------------------------------------------------------
 # Crossings outside the sign-off corners, recorded in doc/
@@ -67,7 +78,7 @@ noise: build
 
 test: build pytest signoff
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -113,8 +113,12 @@ the bench or run that covers it. Figures are from schematic runs of
      - A wait counter one short only changes the searched wait, which no
        row holds.
      - minor
-     - Not built yet: the sequencer fault belongs to the logic bench.
-     - listed in signoff/pending (``fault_logic``, ``logic``).
+     - The sequencer's self-checking bench counts the wait against a
+       cycle reference written from the timing of the plan, so a wait
+       counter one short fails it. The model alone would not catch it,
+       because its rail rises well within the earliest SEN.
+     - ``logic_bench``; the fault ``tests/faults/wait_short.patch`` in
+       ``signoff/readpath.toml``.
 
 2 Cases of the second review
 ============================

@@ -7,6 +7,7 @@ import csv
 import json
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -19,25 +20,69 @@ NETLISTS = {
 }
 
 
+# what each bench simulates, where it is not the configuration's netlist
+SOURCES = {
+    "logic": "model and RTL in Icarus",
+    "reset": "RTL in Icarus",
+    "flow":  "routed sequencer, stock flow",
+    "model": "model against the extracted core",
+}
+NETLIST_WORDS = {"layout": "extracted", "schematic": "schematic"}
+
+
 def load(config):
-    """Items of the spec check, values by row and corner, and the verdict of one run."""
+    """Items of the spec check, values by row and corner, sources by row, and the verdict of one run."""
     folder = ROOT / "build" / "signoff" / config
     report = json.loads((folder / "report.json").read_text())
     spec = report["checks"].get("spec")
     if spec is None:
         raise SystemExit(f"results: {config} has no spec check in its report")
-    values = defaultdict(dict)
+    values  = defaultdict(dict)
+    sources = defaultdict(set)
     with open(folder / "spec" / "values.csv") as stream:
         for line in csv.DictReader(stream):
             corner = re.split(r"[ ,]", line["where"])[0]
+            if corner not in CORNERS:
+                corner = "tt"
             values[line["row"]][corner] = (float(line["value"]), line["unit"])
-    return report, spec["items"], values
+            sources[line["row"]].add(line.get("netlist") or "")
+    return report, spec["items"], values, sources
 
 
 def limit_of(text):
     """The bound that the sign-off command printed beside a row's figure."""
     match = re.search(r"\((no limit|at (?:least|most) [^)]*)\)", text)
     return match.group(1) if match else "see row"
+
+
+def bounds(limit):
+    """Lower and upper bounds of a printed limit, None where it has none."""
+    low  = re.search(r"at least (-?[\d.eE+-]+)", limit)
+    high = re.search(r"at most (-?[\d.eE+-]+)", limit)
+    return (float(low.group(1)) if low else None, float(high.group(1)) if high else None)
+
+
+def margin(limit, numbers):
+    """Smallest distance inside the bounds over the corners; negative where a bound is missed."""
+    low, high = bounds(limit)
+    if low is None and high is None:
+        return None
+    spans = []
+    for number in numbers:
+        if low is not None:
+            spans.append(number - low)
+        if high is not None:
+            spans.append(high - number)
+    return min(spans)
+
+
+def source_of(row, bench, found):
+    if bench in SOURCES:
+        return SOURCES[bench]
+    words = sorted(NETLIST_WORDS.get(netlist, netlist) for netlist in found if netlist)
+    if not words:
+        raise SystemExit(f"results: no netlist recorded for row {row}")
+    return " and ".join(words)
 
 
 def status_of(item):
@@ -53,37 +98,40 @@ def figure(value):
     return f"{number:.4g}"
 
 
-def table(config, date):
-    report, items, values = load(config)
+def table(config, run, benches):
+    report, items, values, sources = load(config)
     if config not in NETLISTS:
         raise SystemExit(f"results: no netlist description for {config}")
-    lines = [f"Configuration ``{config}``, ``signoff run`` of {date}, verdict "
-             f"``SIGNOFF {report['verdict']}``, on {NETLISTS[config]}. A dash marks a "
-             "corner where the row's bench does not run.", "",
+    lines = [f"Configuration ``{config}``, {run}, verdict ``SIGNOFF {report['verdict']}``, "
+             f"on {NETLISTS[config]}. A dash marks a corner where the row's bench does not run. "
+             "The margin is the smallest distance inside the limit over the corners, in the row's unit, "
+             "and is negative where the limit is missed.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - row", "     - limit"]
     corners = [corner for corner in CORNERS
                if any(corner in values.get(item["name"], {}) for item in items)]
     lines += [f"     - {corner}" for corner in corners]
-    lines += ["     - unit", "     - status"]
+    lines += ["     - unit", "     - margin", "     - source", "     - status"]
+
+    def entry(row, limit, status):
+        unit = next(iter(values[row].values()))[1]
+        room = margin(limit, [number for number, _ in values[row].values()])
+        out  = [f"   * - {row}", f"     - {limit}"]
+        out += [f"     - {figure(values[row][corner]) if corner in values[row] else '-'}"
+                for corner in corners]
+        out += [f"     - {unit}", f"     - {'-' if room is None else f'{room:.4g}'}",
+                f"     - {source_of(row, benches.get(row, ''), sources[row])}", f"     - {status}"]
+        return out
+
     for item in items:
         row = item["name"]
         if not values.get(row):
             continue
-        unit = next(iter(values[row].values()))[1]
-        lines += [f"   * - {row}", f"     - {limit_of(item['text'])}"]
-        lines += [f"     - {figure(values[row][corner]) if corner in values[row] else '-'}"
-                  for corner in corners]
-        lines += [f"     - {unit}", f"     - {status_of(item)}"]
+        lines += entry(row, limit_of(item["text"]), status_of(item))
     listed = {item["name"] for item in items}
     for row in values:
-        if row in listed:
-            continue
-        unit = next(iter(values[row].values()))[1]
-        lines += [f"   * - {row}", "     - stretch"]
-        lines += [f"     - {figure(values[row][corner]) if corner in values[row] else '-'}"
-                  for corner in corners]
-        lines += [f"     - {unit}", "     - printed, gates nothing"]
+        if row not in listed:
+            lines += entry(row, "stretch", "printed, gates nothing")
     goals = report["checks"].get("goals", {}).get("items", [])
     if goals:
         lines += ["", "The goals of the run are given below.", "",
@@ -94,9 +142,23 @@ def table(config, date):
     return lines
 
 
+def row_benches(config):
+    """Bench of each row, from the configuration and the limits that it includes."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    rows = {}
+    while path:
+        data = tomllib.loads(path.read_text())
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = spec["figure"].split(".")[0]
+        include = data.get("include")
+        path = ROOT / include if include else None
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--date", required=True)
+    parser.add_argument("--run", required=True,
+                        help="words that name the run, e.g. 'signoff run of 2026-12-25 in .ci/run on a clean clone'")
     parser.add_argument("--out", default="doc/results.rst")
     parser.add_argument("configs", nargs="+")
     options = parser.parse_args()
@@ -108,7 +170,7 @@ def main():
              ".. Written by scripts/results.py from build/signoff/; do not edit.",
              ""]
     for config in options.configs:
-        lines += table(config, options.date) + [""]
+        lines += table(config, options.run, row_benches(config)) + [""]
     (ROOT / options.out).write_text("\n".join(lines))
     print(f"results: written to {options.out}")
     return 0
