@@ -96,9 +96,12 @@ while step < 7
 end
 
 * bisection inside the bracket
+* Five halvings leave the midpoint within 31 nA of the flip for any
+* offset under 4 uA, against a sigma near 1.5 uA; each step is one
+* 18 ns transient of the whole path, the bulk of CI's run time.
 if found gt 0
   let step = 0
-  while step < 7
+  while step < 5
     let mid = (lo + hi) / 2
     alter vinj dc = mid
     tran 20p 18n

@@ -106,8 +106,9 @@ the bench or run that covers it. Figures are from schematic runs of
    * - DR-11
      - 150 offset runs with alterparam searches would take 44 minutes.
      - major
-     - The offset bench bisects with ``alter`` of one current source in
-       one ngspice run, ten steps, from -30 to +30 uA.
+     - The offset bench searches with ``alter`` of one current source in
+       one ngspice run: its bracket widens from zero by doubling, then
+       five halvings leave it within 31 nA for any offset under 4 uA.
      - ``.ci/run`` prints its run time.
    * - DR-12
      - A wait counter one short only changes the searched wait, which no
