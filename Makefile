@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: build read test pytest signoff gmid column layout png crossings sensitivity noise clean
+.PHONY: build read test pytest signoff gmid column layout png crossings sensitivity noise flow clean
 
 # --------------------------------------------------------------
 # Build
@@ -60,6 +60,13 @@ sensitivity: build
 
 noise: build
 	$(PYTHON) scripts/noise.py --corner ss_cold
+
+# --------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, into build/flow
+# --------------------------------------------------------------
+
+flow:
+	flow/flow.sh
 
 # --------------------------------------------------------------
 # Tests
