@@ -55,7 +55,14 @@ each run is `SIGNOFF OPEN`: every row that fails is listed in
 | delay change with twice the bit-line capacitance (stretch) | 15% | 1.58% | ss_cold | extracted core | met |
 | core cells: DRC (KLayout and Magic), LVS, extraction | clean | clean | four cells | layout | met |
 | core area (goal of the plan) | 1,500 um2 | 2,063 um2 | | layout | open |
-| real-number model, sequencer bench, reset test, flow | | not built | | | pending |
+| sequencer setup slack, slow and fast corners, 5% derate (logic_setup) | 0 ns | -0.565 ns | slow (ss, -40 C, 1.60 V) | routed sequencer | open |
+| sequencer hold slack, same run (logic_hold) | 0 ns | 0.116 ns | fast (ff, -40 C, 1.95 V) | routed sequencer | met |
+| sequencer routing and antenna violations, same run (logic_routed) | 0 | 0 | | routed sequencer | met |
+| real-number model, sequencer bench, reset test | | not built | | | pending |
+
+The sequencer's three rows come instead from `signoff sim signoff/readpath.toml flow`
+of 2026-12-25, which ran `flow/flow.sh` through the kit's stock OpenROAD
+flow (`doc/flow.rst`).
 
 The core is drawn by `layout/core.py` into `build/gds/`, 26.5 um wide at
 most (`signoff run signoff/core.toml`, same run), and `doc/plots/core.png` shows it. `make crossings` ran the
@@ -66,7 +73,9 @@ shortest benches at the crossings outside the five corners, and
 
 The project needs `signoff`, the machine's tested sign-off command, together
 with ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog 13 and the
-SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of
+SKY130 PDK under `$PDK_ROOT`. The sequencer's flow also needs
+the OpenROAD flow scripts under `$FLOW_HOME`, with Yosys (read_slang built in),
+OpenROAD and KLayout on the path. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
@@ -75,6 +84,7 @@ failed is on the pending list.
 | `make read` | builds the sequencer's co-simulation and runs the whole-circuit read at tt, printing its figures |
 | `make test` | runs pytest, then `signoff run` on each configuration in `signoff/` |
 | `.ci/run` | installs the Python packages into `build/venv`, runs `make test`, and prints `signoff/pending` and its run time |
+| `make flow` | takes the sequencer through the kit's stock OpenROAD flow into `build/flow/` and prints its slacks and violations (about 4 minutes on 2 threads) |
 | `make crossings` | runs the shortest benches at the corner crossings and writes `doc/crossings.rst` (outside CI, about 16 minutes on 8 cores) |
 | `make sensitivity`, `make noise` | offset share of each matched pair, and the noise estimate, recorded in `doc/budgets.rst` |
 | `make layout`, `make png` | draws the core into `build/gds/`, and its picture `doc/plots/core.png` |
@@ -85,6 +95,7 @@ failed is on the pending list.
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `column.spice` is typed out by `scripts/column.py` |
 | `rtl/` | the sequencer |
+| `flow/` | the sequencer's flow script, its settings and constraints, and the reader of its figures |
 | `layout/` | `core.py`, the gdstk script that draws the core |
 | `benches/` | ngspice benches, the co-simulation wrapper and drivers, the wake bench's runner |
 | `readpath/` | waveform measurements used by the benches |
