@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: setup build read test pytest signoff gmid column layout png crossings sensitivity noise clean
+.PHONY: setup build read test pytest signoff gmid column layout png crossings sensitivity noise flow clean
 
 # --------------------------------------------------------------
 # Build
@@ -71,6 +71,13 @@ sensitivity: build
 
 noise: build
 	$(PYTHON) scripts/noise.py --corner ss_cold
+
+# --------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, into build/flow
+# --------------------------------------------------------------
+
+flow:
+	flow/flow.sh
 
 # --------------------------------------------------------------
 # Tests
