@@ -96,18 +96,34 @@ mirror copies carry matched kit poly resistors in their sources, which
 cut their share of the offset. P1 and P2 carry the same resistance as N1
 and N2, so the input resistance stays positive at balance.
 
-4 Characteristics
+4 Timing of a read from sleep
+=============================
+
+The diagram below is the wake bench's read from sleep at a wait of 0,
+at tt on the extracted core, from the sign-off run named in section 5.
+SLEEP falls on the clock edge that accepts the read, VVDD rises behind
+the header, WL and CL rise one edge later, SEN one edge after them, and
+DOUT follows SEN by the SEN-to-DOUT delay.
+
+.. image:: plots/wake_tt.png
+
+With a wait of w cycles, DOUT is due (w + 2) x 2.5 ns + t(SEN to DOUT)
+after SLEEP falls. The wake row holds the smallest passing wait at
+every corner, and the sequencer's own bench holds the wait as counted
+(section 7).
+
+5 Characteristics
 =================
 
 Every row of both sign-off configurations is given below at every corner
-where its bench runs, with its limit, its status and whether it was
-simulated on the schematics or on the extracted core (capacitance only).
-A limit is the specification's unless the row is one of the project's
-own; the project's rows and their reasons are in ``signoff/readpath.toml``
-and ``signoff/core.toml``. Rows that are open stand in ``signoff/pending``
-with their reasons. The figures come from the run named in the table's
-first line, and the tables are written by ``scripts/results.py`` from
-that run.
+where its bench runs, with its limit, its figure, its margin and its
+source: the model, the schematics or the extracted layout. A limit is
+the specification's unless the row is one of the project's own. The
+project's rows and their reasons are in ``signoff/readpath.toml`` and
+``signoff/core.toml``, and rows that are open stand in
+``signoff/pending`` with their reasons. The tables, the core's area and
+the supply currents are written by ``scripts/results.py`` from the run
+named in their first lines.
 
 .. include:: results.rst
 
@@ -116,69 +132,73 @@ The input-referred noise current at the read point is an estimate from
 noise``), and is given in ``doc/budgets.rst``. ngspice has no periodic
 noise analysis, so it is labelled there as an estimate.
 
-5 Plots
+6 Model
 =======
 
-``doc/plots/read_tt.png`` shows four reads of the read bench at tt and
-``doc/plots/delay_ss_cold.png`` the delay bench's weak read at ss_cold,
-both made by ``scripts/plots.py`` from the waveforms of the final
-sign-off run, on the extracted core. ``doc/plots/core.png`` shows the drawn core, made from the GDS
-by ``scripts/layout_png.py``. The gm/ID tables and their plots are in
+The real-number model (``model/readpath_model.sv``) gives the SEN-to-DOUT
+delay against the differential input current and the offset, the wake
+time and the sleep leakage. The model bench fits its parameters at each
+corner from short block runs and compares its delay with the
+transistors' on the delay bench's condition (row ``model_agreement``).
+The equations, the parameters at each corner and the agreement are in
+``doc/model.rst``. The plot below gives the delay against the input
+current at ss_cold and tt, model and transistors on one axis.
+
+.. image:: plots/model_delay.png
+
+7 Sequencer
+===========
+
+The sequencer's self-checking bench runs the sequencer and the model in
+Icarus from random stimulus with a fixed seed and checks every output on
+every cycle against a reference written from the sequencer's timing
+(row ``logic_bench``). The reset test checks every output after reset
+for an unknown or wrong value (row ``logic_reset``). Their cases and
+counts are in ``doc/logic.rst``. The sequencer is placed and routed by
+the kit's stock OpenROAD flow on sky130hd at 400 MHz, timed at the slow
+and fast Liberty with a 5% derate (rows ``logic_setup``, ``logic_hold``
+and ``logic_routed``), as ``doc/flow.rst`` describes.
+
+8 Plots
+=======
+
+The plots below are made by ``scripts/plots.py`` from the waveforms of
+the sign-off run named in section 5, on the extracted core. The first
+gives four reads of the read bench at tt, the second the delay bench's
+weak read at ss_cold against the applied offset.
+
+.. image:: plots/read_tt.png
+
+.. image:: plots/delay_ss_cold.png
+
+The drawn core is shown below, made from the GDS by
+``scripts/layout_png.py``. The gm/ID tables and their plots are in
 ``doc/gmid/``.
 
-6 Area
+.. image:: plots/core.png
+
+9 Area
 ======
 
-The core is drawn by ``layout/core.py``. Its cells are given below, as
-the analog run measured them.
+The core is drawn by ``layout/core.py``, with its four cells stacked in
+one column. Its width and area are given in section 5, from the analog
+run. It is within the plan's width of 40 um and over the plan's area of
+1,500 um2, because the conveyor's four matched 14.5 um poly resistors
+and their dummies take about 400 um2.
 
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - width
-     - height
-     - area
-   * - conveyor
-     - 26.21 um
-     - 41.08 um
-     - 1076.6 um2
-   * - current_latch
-     - 26.54 um
-     - 25.82 um
-     - 685.1 um2
-   * - header
-     - 11.36 um
-     - 11.29 um
-     - 128.3 um2
-   * - output_latch
-     - 14.06 um
-     - 12.29 um
-     - 172.9 um2
-   * - core, cells stacked
-     - 26.54 um
-     -
-     - 2062.9 um2
-
-The cells are stacked in one column, so the core is 26.5 um wide against
-the plan's 40 um. Its area is over the plan's budget of 1,500 um2,
-because the conveyor's four matched 14.5 um poly resistors and their
-dummies take about 400 um2. The figures are from ``signoff run
-signoff/core.toml`` of 2026-12-25.
-
-7 Corner crossings
-==================
+10 Corner crossings
+===================
 
 Each block's shortest bench was also run outside the five sign-off
 corners, at the crossings of process, supply, temperature and passives.
 The figures and misses are in ``doc/crossings.rst``, written by ``make
 crossings``.
 
-8 Open items
-============
+11 Open items
+=============
 
-Every row that is not met and every part not built yet is listed, with
-its measured value and reason, in ``signoff/pending``. The budgets are
+Every row that is not met and every part not built is listed, with its
+measured value and reason, in ``signoff/pending``. The budgets are
 closed again in ``doc/budgets.rst``, the review findings are in
 ``doc/design_review.rst``, and each design failure has a note in
 ``doc/notes/``.

@@ -52,9 +52,6 @@ The flow runs with the settings below.
    * - HOLD_SLACK_MARGIN
      - 0.1 ns
      -
-   * - TNS_END_PERCENT
-     - 5
-     - only the worst slack is a figure, and a full repair of a failing design takes minutes longer
    * - synthesis library
      - the slow corner's
      - setup binds there
@@ -99,48 +96,36 @@ leaves the state unchanged.
 4 Results
 =========
 
-The figures below come from ``signoff sim signoff/readpath.toml flow``
-of 2026-12-25, which ran ``flow/flow.sh`` on 2 threads. The per-corner
-slacks were read from the same routed database and parasitics with
-OpenSTA, corner by corner.
+The figures below come from ``flow/flow.sh`` on 2 threads, on
+2026-12-25, with the sequencer as committed. They are the final
+report's worst slacks over both corners and the router's and antenna
+checker's counts.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - slow corner
-     - fast corner
      - worst
      - limit
      - status
    * - setup slack
-     - -0.565 ns
-     - 1.14 ns
-     - -0.565 ns
+     - 0.052 ns
      - at least 0
-     - missed
+     - met
    * - hold slack
-     - 0.24 ns
-     - 0.116 ns
-     - 0.116 ns
+     - 0.117 ns
      - at least 0
      - met
    * - routing and antenna violations
-     -
-     -
      - 0
      - at most 0
      - met
 
-The failing setup paths lie inside the block, at the slow corner. The
-worst start at the wait counter, pass its zero test, which synthesis
-shares with the decrement, and the load enable of the word-line
-register, and end at the sixteen word-line flops and at the counter
-itself. Smaller misses end at cl, wdata, two state bits and the sleep
-output. The final report gives a fastest clock of 326 MHz at the slow
-corner. The row logic_setup stays in ``signoff/pending`` until the RTL
-shortens these paths. The run took 201 s, and ``make flow`` alone 200 s,
-on a machine that was also running other simulations.
+The setup slack is taken at the slow corner. The worst paths run from
+the state flops to the write-data flop, and from the address inputs
+through the predecode into the word flops. The first routed sequencer
+missed setup by 0.565 ns, and the note on the sequencer's setup at the
+slow corner gives the changes that closed it. The run took 132 s.
 
 5 Area
 ======
@@ -154,26 +139,24 @@ report).
    * - item
      - count
      - area
-   * - flops (``dfrtp``)
-     - 36
-     - 902 um2
+   * - flops
+     - 43
+     - 1076 um2
    * - logic gates and inverters
-     - 86
-     - 652 um2
-   * - clock tree buffers and inverters
-     - 8
-     - 136 um2
+     - 83
+     - 549 um2
+   * - clock tree buffers
+     - 6
+     - 129 um2
    * - buffers added by repair
-     - 61
-     - 469 um2
+     - 52
+     - 382 um2
    * - tap cells
-     - 46
-     - 58 um2
+     - 50
+     - 63 um2
    * - standard cells, fill excluded
-     - 237
-     - 2217 um2
+     - 234
+     - 2198 um2
    * - die
      -
-     - 63.2 x 63.2 um (3996 um2)
-
-Synthesis alone gives 124 cells and 1499 um2.
+     - 4419 um2

@@ -165,14 +165,14 @@ reset`` (corner tt, 2026-12-25), which took 1.9 s and gave
 5 Planted fault
 ===============
 
-``tests/faults/wait_short.patch`` makes the wake counter leave its wait
-on a count of one instead of zero. A read from sleep with a
-``wake_wait`` of 1 or more then raises WL and CL one edge early, and a
-wait of 0 is unchanged. The wake bench cannot see this fault, because it
+``tests/faults/wait_short.patch`` raises the sequencer's end-of-wait
+flag when the wake counter reads two instead of one. A read from sleep
+with a ``wake_wait`` of 2 or more then raises WL and CL one edge early, a
+wait of 1 wraps the counter and raises them seven edges late, and a wait
+of 0 is unchanged. The wake bench cannot see this fault, because it
 searches for the smallest passing wait and no row holds the wait itself.
 The logic bench sees the wait as counted. On a copy of the project with
-the patch applied, ``signoff sim signoff/readpath.toml logic`` gave
-``failures = 12587`` (2026-12-25), the first at 30.0 ns, where CL and WL
-rose one edge early in a read from sleep. The fault is listed for the
+the patch applied, ``python3 benches/icarus.py logic`` gave
+``failures = 14244`` (2026-12-25). The fault is listed for the
 sign-off command against the row ``logic_bench``. Its check in a whole
 sign-off run was not run here.

@@ -40,10 +40,6 @@ override export LIB_FILES = $(SLOW_LIB_FILES)
 
 export HOLD_SLACK_MARGIN = 0.1
 
-# Repair stops after the worst 5% of failing endpoints. Only the worst
-# slack is judged, and repairing every endpoint of a failing design can add
-# minutes to the run.
-export TNS_END_PERCENT = 5
 
 # --------------------------------------------------------------
 # Floorplan

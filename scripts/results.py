@@ -142,6 +142,54 @@ def table(config, run, benches):
     return lines
 
 
+def printed(path):
+    """Every "name = number" line of one bench's log."""
+    if not path.is_file():
+        raise SystemExit(f"results: no log at {path}")
+    found = dict(re.findall(r"^(\w+) = (-?[\d.eE+-]+)\s*$", path.read_text(), re.M))
+    return {name: float(value) for name, value in found.items()}
+
+
+def area_table(run):
+    """Cells of the drawn core, from the analog run's figures."""
+    report = json.loads((ROOT / "build" / "signoff" / "core" / "report.json").read_text())
+    figures = report["figures"]
+    lines = ["The drawn core's cells are given below, from the analog configuration's "
+             f"{run}. The cells are stacked in one column.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - cell", "     - width", "     - area"]
+    for cell in ("conveyor", "current_latch", "header", "output_latch"):
+        width = figures.get(f"spec.{cell}_width")
+        area  = figures.get(f"{cell}.area_um2")
+        if width is None or area is None:
+            raise SystemExit(f"results: the core run has no width or area of {cell}")
+        lines += [f"   * - {cell}", f"     - {width:.2f} um", f"     - {area:.1f} um2"]
+    widest = max(figures[f"spec.{cell}_width"] for cell in ("conveyor", "current_latch", "header", "output_latch"))
+    lines += ["   * - core", f"     - {widest:.2f} um", f"     - {figures['core_area_um2']:.1f} um2"]
+    return lines
+
+
+def supply_table(run):
+    """Average supply currents of a read at 100 MHz (tt) and in sleep (ff_hot)."""
+    spec   = ROOT / "build" / "signoff" / "readpath" / "spec"
+    energy = printed(spec / "energy" / "tt" / "run.log")
+    sleep  = printed(spec / "sleep" / "ff_hot" / "run.log")
+    period, volts = 10e-9, 1.8
+    rows = [("VDD, reads at 100 MHz", "tt", energy["vdd_share_pj"] * 1e-12 / period / volts * 1e6, "uA"),
+            ("VDDA, reads at 100 MHz", "tt", energy["vdda_share_pj"] * 1e-12 / period / volts * 1e6, "uA"),
+            ("input pins, reads at 100 MHz", "tt", energy["pins_share_pj"] * 1e-12 / period / volts * 1e6, "uA"),
+            ("VDD and VDDA in sleep, array excluded", "ff_hot", sleep["current_na"], "nA"),
+            ("array in sleep, VSSA", "ff_hot", sleep["array_na"], "nA")]
+    lines = ["The average supply currents are given below, from the energy bench (tt, 1.8 V, "
+             "one read each 10 ns) and the sleep bench (ff_hot, 1.98 V, 85 C) of the read path's "
+             f"{run}.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - supply", "     - corner", "     - current"]
+    for name, corner, value, unit in rows:
+        lines += [f"   * - {name}", f"     - {corner}", f"     - {value:.3g} {unit}"]
+    return lines
+
+
 def row_benches(config):
     """Bench of each row, from the configuration and the limits that it includes."""
     path = ROOT / "signoff" / f"{config}.toml"
@@ -171,6 +219,10 @@ def main():
              ""]
     for config in options.configs:
         lines += table(config, options.run, row_benches(config)) + [""]
+    if "core" in options.configs:
+        lines += area_table(options.run) + [""]
+    if "readpath" in options.configs:
+        lines += supply_table(options.run) + [""]
     (ROOT / options.out).write_text("\n".join(lines))
     print(f"results: written to {options.out}")
     return 0

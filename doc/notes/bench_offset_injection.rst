@@ -33,3 +33,13 @@ current from an idle column. The offset search widens its bracket from
 zero by doubling before it bisects, so it finds the flip nearest zero.
 The same 30 samples then gave a single group, sigma 1.64 uA and mean
 1.19 uA at ss_cold (schematic, 2026-12-25).
+
+Search length
+-------------
+
+The bisection inside the bracket was cut from seven halvings to five,
+because the offset bench was most of CI's run time. On the 30 samples
+of the offset row at tt (extracted core, 2026-12-25), the five-halving
+search moved each sample by at most 47 nA from the seven-halving run of
+the same seeds, the mean from -0.514 to -0.514 uA and the sigma from
+1.632 to 1.635 uA.
