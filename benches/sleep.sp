@@ -24,16 +24,18 @@ vw0 wait0 0 0
 .control
 set num_threads=1
 save i(vdd) i(vdda) i(vssa) v(xdut.vvdd)
-tran 50p 200n
+tran 50p 60n
 
 * I(VDD) + I(VDDA) less what enters the column at VDDA, BL and BLB,
 * which leaves it through its own ground VSSA
+* The leakage has settled by 30 ns: at ff_hot the averages over 30 to
+* 60 ns and over 100 to 200 ns agreed within 0.01%.
 let ipath = -i(vdd) - i(vdda) - i(vssa)
-meas tran iavg avg ipath from=100n to=200n
-meas tran ivdd avg i(vdd) from=100n to=200n
-meas tran ivdda avg i(vdda) from=100n to=200n
-meas tran iarray avg i(vssa) from=100n to=200n
-meas tran vvdd find v(xdut.vvdd) at=199n
+meas tran iavg avg ipath from=30n to=60n
+meas tran ivdd avg i(vdd) from=30n to=60n
+meas tran ivdda avg i(vdda) from=30n to=60n
+meas tran iarray avg i(vssa) from=30n to=60n
+meas tran vvdd find v(xdut.vvdd) at=59n
 let current = iavg * 1e9
 let array = iarray * 1e9
 echo "current_na = $&current"
