@@ -5,18 +5,23 @@
 `timescale 1ns/1ps
 
 module readpath_model #(
-    // latch fit, SEN to DOUT against the net input current
-    parameter real T0_NS      = 0.60,
-    parameter real TAU_NS     = 0.15,
-    parameter real I_FULL_UA  = 30.0,
-    parameter real I_OS_UA    = 0.0,
+    // latch delay law, fitted to the latch block runs of the model bench
+    // (signoff sim model, tt, 2026-12-25)
+    parameter real T0_NS      = 0.8676,
+    parameter real TAU_NS     = 0.0848,
+    parameter real I_FULL_UA  = 20.11,
+    parameter real I_OS_UA    = 0.305,
+    parameter real Q_FC       = 6.83,
+    parameter real I_LOAD_UA  = 30.39,
 
-    // column
-    parameter real I_CELL_UA  = 30.0,
+    // cell currents at the SEN edge (same run): the read current sunk
+    // from one bit line, and what the high side feeds into the other
+    parameter real I_CELL_UA  = 20.11,
+    parameter real I_PUSH_UA  = 0.30,
 
-    // wake and sleep
-    parameter real T_RAIL_NS  = 1.0,
-    parameter real I_SLEEP_NA = 10.0
+    // header rail rise and sleep current (wake block run, same bench)
+    parameter real T_RAIL_NS  = 0.95,
+    parameter real I_SLEEP_NA = 0.46
 ) (
     input  logic [15:0] wl,
     input  logic        cl,
@@ -83,19 +88,27 @@ module readpath_model #(
 
     // Delay of the latch against the net input current
     //   t = T0 + TAU ln(I_FULL / |I_in - I_OS|)
-    // with I_in the cell current less any current applied against the
-    // read, signed towards the stored value.
-    function automatic real latch_delay(input real net_ua);
+    //       + Q (1 / (I_LOAD - I_opp) - 1 / I_LOAD)
+    // with I_in the cell's differential current less any current applied
+    // against the read, signed towards the stored value, and I_opp the net
+    // current drawn from the bit line that the read does not pull. That
+    // current comes out of the conveyor branch that feeds the winning side
+    // of the latch, which then charges its output from what is left of the
+    // load current, hence the Q term (ss_cold, 4 uA differential: 0.41 ns
+    // more with 12 uA opposed than with none).
+    function automatic real latch_delay(input real net_ua, input real opposed_ua);
         real magnitude;
         magnitude = net_ua < 0.0 ? -net_ua : net_ua;
         if (magnitude < 1e-3)
             magnitude = 1e-3;
-        return T0_NS + TAU_NS * $ln(I_FULL_UA / magnitude);
+        return T0_NS + TAU_NS * $ln(I_FULL_UA / magnitude)
+               + Q_FC * (1.0 / (I_LOAD_UA - opposed_ua) - 1.0 / I_LOAD_UA);
     endfunction
 
     always @(posedge sen) begin
         real    input_ua;
         real    net_ua;
+        real    opposed_ua;
         logic   bit_read;
         logic   valid;
 
@@ -105,11 +118,18 @@ module readpath_model #(
                    && $realtime - sleep_fell >= T_RAIL_NS;
         bit_read = valid ? cells[$clog2(wl)] : 1'bx;
 
+        // A current against the read is drawn from the other bit line, and
+        // the cell's high side feeds that line; once what is drawn takes the
+        // whole load, the winning side gets no current.
+        opposed_ua = (i_against_ua > 0.0 ? i_against_ua : 0.0) - I_PUSH_UA;
+        if (opposed_ua >= I_LOAD_UA)
+            bit_read = 1'bx;
+
         if (bit_read === 1'b1 || bit_read === 1'b0) begin
-            input_ua = (bit_read ? 1.0 : -1.0) * (I_CELL_UA - i_against_ua);
+            input_ua = (bit_read ? 1.0 : -1.0) * (I_CELL_UA + I_PUSH_UA - i_against_ua);
             net_ua   = input_ua - I_OS_UA;
             result   = (net_ua > 0.0) ? 1'b1 : 1'b0;
-            delay_ns = latch_delay(net_ua);
+            delay_ns = latch_delay(net_ua, opposed_ua);
         end else begin
             result   = 1'bx;
             delay_ns = 0.0;
