@@ -5,23 +5,25 @@
 `timescale 1ns/1ps
 
 module readpath_model #(
-    // latch delay law, fitted to the latch block runs of the model bench
-    // (signoff sim model, tt, 2026-12-25)
-    parameter real T0_NS      = 0.8676,
+    // Defaults are the tt figures of the model bench (signoff sim
+    // signoff/readpath.toml model --corner tt, extracted core, 2026-12-25).
+
+    // latch delay law, fitted to the bench's latch block run
+    parameter real T0_NS      = 0.8663,
     parameter real TAU_NS     = 0.0848,
-    parameter real I_FULL_UA  = 20.11,
+    parameter real I_FULL_UA  = 20.44,
     parameter real I_OS_UA    = 0.305,
-    parameter real Q_FC       = 6.83,
-    parameter real I_LOAD_UA  = 30.39,
+    parameter real Q_FC       = 6.70,
+    parameter real I_LOAD_UA  = 30.17,
 
-    // cell currents at the SEN edge (same run): the read current sunk
-    // from one bit line, and what the high side feeds into the other
-    parameter real I_CELL_UA  = 20.11,
-    parameter real I_PUSH_UA  = 0.30,
+    // cell currents at the SEN edge of the same run: the read current
+    // sunk from one bit line, and what the high side feeds into the other
+    parameter real I_CELL_UA  = 20.16,
+    parameter real I_PUSH_UA  = 0.284,
 
-    // header rail rise and sleep current (wake block run, same bench)
-    parameter real T_RAIL_NS  = 0.95,
-    parameter real I_SLEEP_NA = 0.46
+    // rail rise and sleep current, from the bench's wake block run
+    parameter real T_RAIL_NS  = 0.945,
+    parameter real I_SLEEP_NA = 0.463
 ) (
     input  logic [15:0] wl,
     input  logic        cl,
