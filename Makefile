@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: build read test pytest signoff gmid column layout png crossings sensitivity noise clean
+.PHONY: build read test pytest signoff gmid column layout png crossings sensitivity noise model-plot clean
 
 # --------------------------------------------------------------
 # Build
@@ -60,6 +60,13 @@ sensitivity: build
 
 noise: build
 	$(PYTHON) scripts/noise.py --corner ss_cold
+
+# --------------------------------------------------------------
+# Model delay law against a latch sweep, recorded in doc/plots
+# --------------------------------------------------------------
+
+model-plot: build
+	$(PYTHON) scripts/model_plot.py --out build/model_plot --doc doc/plots
 
 # --------------------------------------------------------------
 # Tests

@@ -77,6 +77,7 @@ failed is on the pending list.
 | `.ci/run` | installs the Python packages into `build/venv`, runs `make test`, and prints `signoff/pending` and its run time |
 | `make crossings` | runs the shortest benches at the corner crossings and writes `doc/crossings.rst` (outside CI, about 16 minutes on 8 cores) |
 | `make sensitivity`, `make noise` | offset share of each matched pair, and the noise estimate, recorded in `doc/budgets.rst` |
+| `make model-plot` | runs the model bench at ss_cold and tt and a latch sweep on the same netlists, and writes `doc/plots/model_delay.png` and its CSV (outside CI, about 10 minutes) |
 | `make layout`, `make png` | draws the core into `build/gds/`, and its picture `doc/plots/core.png` |
 
 ## Layout of the project
