@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: setup build read test pytest signoff gmid column layout png crossings sensitivity noise flow clean
+.PHONY: setup build read test pytest signoff gmid column layout png crossings sensitivity noise flow model-plot clean
 
 # --------------------------------------------------------------
 # Build
@@ -78,6 +78,13 @@ noise: build
 
 flow:
 	flow/flow.sh
+
+# --------------------------------------------------------------
+# Model delay law against a latch sweep, recorded in doc/plots
+# --------------------------------------------------------------
+
+model-plot: build
+	$(PYTHON) scripts/model_plot.py --out build/model_plot --doc doc/plots
 
 # --------------------------------------------------------------
 # Tests
