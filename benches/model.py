@@ -33,16 +33,16 @@ AGREEMENT_NS = 0.002
 # Condition of the delay bench
 # --------------------------------------------------------------
 
-def delay_read():
-    """The read that the delay bench measures, from its post command."""
+def delay_reads():
+    """The reads that the delay bench measures, from its post command."""
     with open(CONFIG, "rb") as stream:
         config = tomllib.load(stream)
     for bench in config.get("bench", []):
         if bench.get("name") == "delay":
-            match = re.search(r"--read\s+(\d+)", bench.get("post", ""))
+            match = re.search(r"--read((?:\s+\d+)+)", bench.get("post", ""))
             if match is None:
                 raise decks.BenchError(f"{CONFIG}: the delay bench's post names no --read")
-            return int(match.group(1))
+            return [int(number) for number in match.group(1).split()]
     raise decks.BenchError(f"{CONFIG}: no delay bench")
 
 
@@ -75,22 +75,26 @@ def write_parameters(path, params, currents, wake):
 
 
 def run_model(folder, ioffset_ua, ileak_ua, read):
-    """Compile and run the model's testbench; returns its SEN-to-DOUT delay in ns."""
-    program = folder / "model_tb.vvp"
+    """Compile and run the model's testbench; returns its SEN-to-DOUT delay in ns and the value read."""
+    program = folder / f"model_tb_read{read}.vvp"
     compile_command = ["iverilog", "-g2012", "-s", "model_tb", "-I", str(folder),
                        "-P", f"model_tb.IOFFSET_UA={ioffset_ua!r}",
                        "-P", f"model_tb.ILEAK_UA={ileak_ua!r}",
                        "-P", f"model_tb.READ={read}",
                        "-o", str(program)] + [str(source) for source in SOURCES]
-    for command, name in ((compile_command, "iverilog.log"), (["vvp", "-n", str(program)], "vvp.log")):
+    logs = (f"iverilog_read{read}.log", f"vvp_read{read}.log")
+    for command, name in ((compile_command, logs[0]), (["vvp", "-n", str(program)], logs[1])):
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
         (folder / name).write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise decks.BenchError(f"{command[0]} exited with {result.returncode}; see {folder / name}")
-    output = (folder / "vvp.log").read_text()
+    output = (folder / logs[1]).read_text()
     if re.search(r"^model_tb:", output, re.M):
-        raise decks.BenchError(f"the model's testbench failed; see {folder / 'vvp.log'}")
-    return decks.figures(output, ["model_delay_ns"], "model testbench")["model_delay_ns"]
+        raise decks.BenchError(f"the model's testbench failed; see {folder / logs[1]}")
+    found = decks.figures(output, ["model_delay_ns", "model_read"], "model testbench")
+    if found["model_read"] not in (0, 1):
+        raise decks.BenchError(f"the model's testbench read {found['model_read']}, neither 0 nor 1")
+    return found["model_delay_ns"], int(found["model_read"])
 
 
 # --------------------------------------------------------------
@@ -108,7 +112,7 @@ def main():
 
     try:
         cells = decks.kit_cells()
-        read = delay_read()
+        reads = delay_reads()
         applied = decks.read_params(DELAY, ["ioffset", "ileak"])
         ioffset_ua, ileak_ua = applied["ioffset"] * 1e6, applied["ileak"] * 1e6
 
@@ -131,37 +135,43 @@ def main():
         full_ua = currents["cell_ua"] + currents["push_ua"]
         params = model_fit.fit(points, full_ua, currents["load_ua"])
 
-        # the delay bench's read: word 0 holds 0, ioffset + ileak against it
-        condition = model_fit.read_condition(currents["cell_ua"], currents["push_ua"],
-                                             ioffset_ua + ileak_ua, 0)
-        law_ns = model_fit.delay_ns(params, *condition)
         model_folder = folder / "model"
         model_folder.mkdir(exist_ok=True)
         write_parameters(model_folder / "model_parameters.svh", params, currents, wake)
-        model_ns = run_model(model_folder, ioffset_ua, ileak_ua, read)
-        if abs(model_ns - law_ns) > AGREEMENT_NS:
-            raise decks.BenchError(f"the model gives {model_ns:.4f} ns where its law gives "
-                                   f"{law_ns:.4f} ns")
 
-        print(f"transistors, read {read}", file=sys.stderr)
-        transistor_ns = measure_delay(str(folder / "delay" / "delay.dat"), vdd, read,
-                                      listing=sys.stderr)["sen_to_dout_ns"]
+        # the delay bench's reads, each with ioffset + ileak fed against it
+        model_ns, transistor_ns = {}, {}
+        for read in reads:
+            model_ns[read], value = run_model(model_folder, ioffset_ua, ileak_ua, read)
+            condition = model_fit.read_condition(currents["cell_ua"], currents["push_ua"],
+                                                 ioffset_ua + ileak_ua, value)
+            law_ns = model_fit.delay_ns(params, *condition)
+            if abs(model_ns[read] - law_ns) > AGREEMENT_NS:
+                raise decks.BenchError(f"the model gives {model_ns[read]:.4f} ns in read {read} "
+                                       f"where its law gives {law_ns:.4f} ns")
+            print(f"transistors, read {read}", file=sys.stderr)
+            transistor_ns[read] = measure_delay(str(folder / "delay" / "delay.dat"), vdd, read,
+                                                listing=sys.stderr)["sen_to_dout_ns"]
     except (decks.BenchError, model_fit.FitError, WaveError) as error:
         raise SystemExit(f"model: {error}")
 
-    figures = {"delay_error_pct":     abs(model_ns - transistor_ns) / transistor_ns * 100,
-               "model_delay_ns":      model_ns,
-               "transistor_delay_ns": transistor_ns,
-               "t0_ns":               params.t0_ns,
-               "tau_ns":              params.tau_ns,
-               "i_os_ua":             params.i_os_ua,
-               "q_fc":                params.q_fc,
-               "i_load_ua":           params.i_load_ua,
-               "i_cell_ua":           currents["cell_ua"],
-               "i_push_ua":           currents["push_ua"],
-               "fit_error_pct":       model_fit.worst_error_pct(params, points),
-               "rail_ns":             wake["rail_ns"],
-               "sleep_na":            wake["sleep_na"]}
+    errors = {read: abs(model_ns[read] - transistor_ns[read]) / transistor_ns[read] * 100
+              for read in reads}
+    figures = {"delay_error_pct":     max(errors.values()),
+               "model_delay_ns":      max(model_ns.values()),
+               "transistor_delay_ns": max(transistor_ns.values())}
+    for read in reads:
+        figures[f"read{read}_error_pct"] = errors[read]
+    figures.update({"t0_ns":         params.t0_ns,
+                    "tau_ns":        params.tau_ns,
+                    "i_os_ua":       params.i_os_ua,
+                    "q_fc":          params.q_fc,
+                    "i_load_ua":     params.i_load_ua,
+                    "i_cell_ua":     currents["cell_ua"],
+                    "i_push_ua":     currents["push_ua"],
+                    "fit_error_pct": model_fit.worst_error_pct(params, points),
+                    "rail_ns":       wake["rail_ns"],
+                    "sleep_na":      wake["sleep_na"]})
     for name, value in figures.items():
         print(format_figure(name, value))
 

@@ -138,10 +138,19 @@ def measure_delay(path, vdd, number, listing=None):
     return {"sen_to_dout_ns": (crossing - read.t_sen) * 1e9}
 
 
-def measure_change(base_path, loaded_path, vdd, number, listing=None):
-    """Figure of the delay_cbl bench: change of one read's delay with the load."""
-    base   = measure_delay(base_path, vdd, number, listing)["sen_to_dout_ns"]
-    loaded = measure_delay(loaded_path, vdd, number, listing)["sen_to_dout_ns"]
+def measure_delays(path, vdd, numbers, listing=None):
+    """Figure of the delay bench: the slowest of several reads, and each read's delay."""
+    if not numbers:
+        raise WaveError(f"{path}: no read asked")
+    figures = {f"read{number}_ns": measure_delay(path, vdd, number, listing)["sen_to_dout_ns"]
+               for number in numbers}
+    return {"sen_to_dout_ns": largest(list(figures.values())), **figures}
+
+
+def measure_change(base_path, loaded_path, vdd, numbers, listing=None):
+    """Figure of the delay_cbl bench: change of the slowest read's delay with the load."""
+    base   = measure_delays(base_path, vdd, numbers, listing)["sen_to_dout_ns"]
+    loaded = measure_delays(loaded_path, vdd, numbers, listing)["sen_to_dout_ns"]
     return {"base_ns":    base,
             "loaded_ns":  loaded,
             "change_pct": abs(loaded - base) / base * 100}
@@ -242,14 +251,14 @@ def parse(argv):
     read = commands.add_parser("read", help="correct reads and bit-line difference")
     read.add_argument("file")
 
-    delay = commands.add_parser("delay", help="SEN to DOUT delay of one read")
+    delay = commands.add_parser("delay", help="SEN to DOUT delay of the slowest of some reads")
     delay.add_argument("file")
-    delay.add_argument("--read", type=int, required=True, dest="number")
+    delay.add_argument("--read", type=int, nargs="+", required=True, dest="numbers")
 
-    change = commands.add_parser("change", help="change of one read's delay with a heavier load")
+    change = commands.add_parser("change", help="change of the slowest read's delay with a heavier load")
     change.add_argument("base")
     change.add_argument("loaded")
-    change.add_argument("--read", type=int, required=True, dest="number")
+    change.add_argument("--read", type=int, nargs="+", required=True, dest="numbers")
 
     wake = commands.add_parser("wake", help="smallest passing wait and wake time")
     wake.add_argument("files", nargs="+")
@@ -270,9 +279,9 @@ def main(argv=None):
         if options.command == "read":
             figures = measure_read(options.file, vdd, listing)
         elif options.command == "delay":
-            figures = measure_delay(options.file, vdd, options.number, listing)
+            figures = measure_delays(options.file, vdd, options.numbers, listing)
         elif options.command == "change":
-            figures = measure_change(options.base, options.loaded, vdd, options.number, listing)
+            figures = measure_change(options.base, options.loaded, vdd, options.numbers, listing)
         else:
             figures = measure_wake(options.files, options.waits, vdd, listing)
     except WaveError as error:

@@ -152,7 +152,32 @@ def test_known_delay(tmp_path, expected):
     assert code == 0, stderr
     delay = figures(stdout)["sen_to_dout_ns"]
     assert abs(delay - 1.2) < 1e-3
-    assert set(figures(stdout)) == {"sen_to_dout_ns"}
+    assert set(figures(stdout)) == {"sen_to_dout_ns", "read1_ns"}
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.5), (1.5, 1.2)])
+def test_delay_is_the_slowest_read_in_both_orders(tmp_path, first, second):
+    reads = [{"expected": 0, "dout": [(0, 0.0)]},
+             {"expected": 1, "dout": settle(VDD, 0.0, at=first)},
+             {"expected": 0, "dout": settle(0.0, VDD, at=second)}]
+    path = delay_file(tmp_path, reads)
+
+    code, stdout, stderr = run("delay", path, "--read", 1, 2, "--vdd", VDD)
+    assert code == 0, stderr
+    result = figures(stdout)
+    assert abs(result["read1_ns"] - first) < 1e-3
+    assert abs(result["read2_ns"] - second) < 1e-3
+    assert abs(result["sen_to_dout_ns"] - max(first, second)) < 1e-3
+
+
+def test_delay_fails_when_one_of_its_reads_is_wrong(tmp_path):
+    reads = [{"expected": 0, "dout": [(0, 0.0)]},
+             {"expected": 1, "dout": settle(VDD, 0.0, at=1.2)},
+             {"expected": 0, "dout": [(0, VDD)]}]
+    path = delay_file(tmp_path, reads)
+    code, stdout, stderr = run("delay", path, "--read", 1, 2, "--vdd", VDD)
+    assert code != 0
+    assert stdout == ""
 
 
 def test_delay_function_against_sen_at_10ns(tmp_path):
