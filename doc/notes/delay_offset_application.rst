@@ -32,6 +32,8 @@ Runs
 
 Each run below is the delay bench at ss_cold on the extracted core with
 12.7 uA, changed only in how that current is applied, on 2026-12-25.
+The first and the last two rows are runs of ``signoff sim``; the two
+single-read rows are copies of its deck, run with its start-up file.
 Reads 3 and 4 are the reads of word 1 (a 1) and word 0 (a 0) after a
 read of the other value, and read 7 is a 1 after a 0.
 
@@ -44,10 +46,10 @@ read of the other value, and read 7 is a 1 after a 0.
    * - drawn from the other bit line during the measured read (the
        committed bench)
      - 1.920 ns (read 4)
-     - 1.997 ns (read 3)
+     - 2.049 ns (read 3)
    * - fed into the read's own bit line during that read only
-     - 1.455 ns (read 4)
-     - 1.477 ns (read 3)
+     - 1.474 ns (read 4)
+     - 1.494 ns (read 3)
    * - fed into the read's own bit line during every read of both words
      - 1.351 ns (read 4)
      - 1.343 ns (read 3)
@@ -60,7 +62,7 @@ Fix
 ---
 
 None yet, and the bench is unchanged. Feeding the current into the
-read's own bit line brings the row within 1.5 ns, but by 23 ps, and the
+read's own bit line brings the row within 1.5 ns, but by 6 ps, and the
 application closest to the offset bench's own, a fixed current into BL
 that also strengthens the read of 1 before the measured read of 0,
 turns that read wrong at ss_cold. That run says the history of a strong
