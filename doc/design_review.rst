@@ -238,7 +238,10 @@ named in the README unless a row says otherwise.
      - ``delay`` at ss_cold; ``offset_mean`` and ``offset_sigma`` at every
        corner (30 samples). Open: sigma reaches 2.02 uA at ss_cold, so the
        bench applies the measured 12.7 uA, and the delay is 1.920 ns on
-       the extracted core; the mean meets its row.
+       the extracted core; the mean meets its row. How the offset is
+       applied as a bench current moves the delay between 1.34 and
+       2.05 ns, or turns the read wrong (note on the offset applied in
+       the delay bench).
    * - DR-14
      - The load current ran 1.37 to 2.71 times the cell current, because
        the replica's access drain sat at VB.

@@ -4,7 +4,7 @@
 
 .. Written by scripts/results.py from build/signoff/; do not edit.
 
-Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``, on the drawn core extracted (capacitance only), the column, column select and write driver as schematics. A dash marks a corner where the row's bench does not run.
+Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4384f1d, verdict ``SIGNOFF OPEN``, on the drawn core extracted (capacitance only), the column, column select and write driver as schematics. A dash marks a corner where the row's bench does not run. The margin is the smallest distance inside the limit over the corners, in the row's unit, and is negative where the limit is missed.
 
 .. list-table::
    :header-rows: 1
@@ -17,6 +17,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - sf_cold
      - fs_cold
      - unit
+     - margin
+     - source
      - status
    * - function_typical
      - at least 32
@@ -26,6 +28,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -
      - -
      - reads
+     - 0
+     - extracted core, schematic column
      - met
    * - function
      - at least 32
@@ -35,6 +39,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 32
      - 32
      - reads
+     - 0
+     - extracted core, schematic column
      - met
    * - delay
      - at most 1.5
@@ -44,6 +50,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -
      - -
      - ns
+     - -0.4199
+     - extracted core, schematic column
      - open
    * - wake
      - at most 10
@@ -53,6 +61,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 5.879
      - 5.782
      - ns
+     - 3.916
+     - extracted core, schematic column
      - met
    * - bitline_difference
      - at most 50
@@ -62,6 +72,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 161.8
      - 132.1
      - mV
+     - -137.3
+     - extracted core, schematic column
      - open
    * - sleep_current
      - at most 50
@@ -71,6 +83,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -
      - -
      - nA
+     - 9.828
+     - extracted core, schematic column
      - met
    * - energy
      - at most 2
@@ -80,7 +94,20 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -
      - -
      - pJ
+     - -0.8953
+     - extracted core, schematic column
      - open
+   * - model_agreement
+     - at most 15
+     - 2.406
+     - 0.265
+     - 2.98
+     - 1.11
+     - 5.635
+     - %
+     - 9.365
+     - model against the extracted core
+     - met
    * - conveyor_stability
      - at least 0
      - 4612
@@ -89,6 +116,63 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 4338
      - 4703
      - ohm
+     - 4338
+     - extracted core, schematic column
+     - met
+   * - logic_bench
+     - at most 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - failures
+     - 0
+     - model and RTL in Icarus
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - outputs
+     - 0
+     - RTL in Icarus
+     - met
+   * - logic_setup
+     - at least 0
+     - 0.0519
+     - -
+     - -
+     - -
+     - -
+     - ns
+     - 0.0519
+     - routed sequencer, stock flow
+     - met
+   * - logic_hold
+     - at least 0
+     - 0.1173
+     - -
+     - -
+     - -
+     - -
+     - ns
+     - 0.1173
+     - routed sequencer, stock flow
+     - met
+   * - logic_routed
+     - at most 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - violations
+     - 0
+     - routed sequencer, stock flow
      - met
    * - load_to_cell
      - at least 1.2, at most 1.5
@@ -98,24 +182,30 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 1.224
      - 1.381
      - x
+     - 0.0238
+     - extracted core, schematic column
      - met
    * - offset_mean
      - at least -1, at most 1
-     - -0.5143
+     - -0.5052
      - -
      - -
      - -
      - -
      - uA
+     - 0.4948
+     - extracted core, schematic column
      - met
    * - offset_sigma
      - at most 1.5
-     - 1.632
+     - 1.627
      - -
      - -
      - -
      - -
      - uA
+     - -0.1275
+     - extracted core, schematic column
      - open
    * - replica_start
      - at least -4, at most 4
@@ -125,6 +215,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -17.83
      - -
      - mV
+     - -13.83
+     - extracted core, schematic column
      - open
    * - rail_collapsed_at_wake
      - at least -100, at most 100
@@ -134,6 +226,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -0.163
      - -0.231
      - mV
+     - 99.77
+     - extracted core, schematic column
      - met
    * - vvdd_rise
      - at most 2
@@ -143,6 +237,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 1.255
      - -
      - ns
+     - 0.7123
+     - extracted core, schematic column
      - met
    * - bias_settled_at_wake
      - at most 4
@@ -152,6 +248,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 6.407
      - -
      - mV
+     - -2.94
+     - extracted core, schematic column
      - open
    * - load_saturation
      - at least 0
@@ -161,15 +259,19 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 202.4
      - 388.5
      - mV
+     - 202.4
+     - extracted core, schematic column
      - met
    * - conveyor_balance
      - at least 0
-     - 2653
+     - 2652
      - 2128
      - 3979
      - 1758
      - 2581
      - ohm
+     - 1758
+     - extracted core, schematic column
      - met
    * - cell_read_current
      - stretch
@@ -179,6 +281,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -
      - -
      - uA
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
    * - cell_leakage
      - stretch
@@ -188,42 +292,52 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -
      - -
      - nA
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
    * - offset_sigma_tt
      - stretch
-     - 1.632
+     - 1.627
      - -
      - -
      - -
      - -
      - uA
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
    * - offset_sigma_ss_cold
      - stretch
      - -
-     - 2.024
+     - 2.006
      - -
      - -
      - -
      - uA
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
    * - offset_sigma_ff_hot
      - stretch
      - -
      - -
-     - 1.5
+     - 1.504
      - -
      - -
      - uA
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
    * - offset_sigma_sf_cold
      - stretch
      - -
      - -
      - -
-     - 1.696
+     - 1.707
      - -
      - uA
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
    * - offset_sigma_fs_cold
      - stretch
@@ -231,8 +345,10 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -
      - -
      - -
-     - 1.898
+     - 1.862
      - uA
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
    * - delay_stretch
      - stretch
@@ -242,6 +358,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - -
      - -
      - ns
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
    * - delay_bitline_cap
      - stretch
@@ -251,6 +369,8 @@ Configuration ``readpath``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPE
      - 0.424
      - 3.426
      - %
+     - -
+     - extracted core, schematic column
      - printed, gates nothing
 
 The goals of the run are given below.
@@ -262,10 +382,10 @@ The goals of the run are given below.
      - result
      - status
    * - sense_margin
-     - 1.4607 (at least 1)
+     - 1.4735 (at least 1)
      - met
 
-Configuration ``core``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``, on each drawn cell extracted (capacitance only). A dash marks a corner where the row's bench does not run.
+Configuration ``core``, the final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4384f1d, verdict ``SIGNOFF OPEN``, on each drawn cell extracted (capacitance only). A dash marks a corner where the row's bench does not run. The margin is the smallest distance inside the limit over the corners, in the row's unit, and is negative where the limit is missed.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +396,8 @@ Configuration ``core``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``,
      - ss_cold
      - ff_hot
      - unit
+     - margin
+     - source
      - status
    * - conveyor_input_resistance
      - at least 0
@@ -283,6 +405,8 @@ Configuration ``core``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``,
      - 4599
      - 7695
      - ohm
+     - 4599
+     - extracted
      - met
    * - latch_resolve
      - at most 0.75
@@ -290,6 +414,8 @@ Configuration ``core``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``,
      - 0.9342
      - 0.4333
      - ns
+     - -0.1842
+     - extracted
      - open
    * - header_rail_rise
      - at most 2
@@ -297,6 +423,8 @@ Configuration ``core``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``,
      - 1.243
      - 0.7627
      - ns
+     - 0.7567
+     - extracted
      - met
    * - output_latch_write
      - at most 0.35
@@ -304,34 +432,44 @@ Configuration ``core``, ``signoff run`` of 2026-12-25, verdict ``SIGNOFF OPEN``,
      - 0.3442
      - 0.1758
      - ns
+     - 0.005799
+     - extracted
      - met
    * - conveyor_width
      - at most 40
-     - -
+     - 26.21
      - -
      - -
      - um
+     - 13.79
+     - extracted
      - met
    * - current_latch_width
      - at most 40
-     - -
+     - 26.54
      - -
      - -
      - um
+     - 13.46
+     - extracted
      - met
    * - header_width
      - at most 40
-     - -
+     - 11.36
      - -
      - -
      - um
+     - 28.64
+     - extracted
      - met
    * - output_latch_width
      - at most 40
-     - -
+     - 14.06
      - -
      - -
      - um
+     - 25.94
+     - extracted
      - met
 
 The goals of the run are given below.
@@ -345,3 +483,51 @@ The goals of the run are given below.
    * - core_area_um2
      - 2062.9 (at most 1500)
      - open
+
+The drawn core's cells are given below, as the analog configuration measured them in the final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4384f1d. The cells are stacked in one column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - area
+   * - conveyor
+     - 26.21 um
+     - 1076.6 um2
+   * - current_latch
+     - 26.54 um
+     - 685.1 um2
+   * - header
+     - 11.36 um
+     - 128.3 um2
+   * - output_latch
+     - 14.06 um
+     - 172.9 um2
+   * - core
+     - 26.54 um
+     - 2062.9 um2
+
+The average supply currents are given below, from the energy bench (tt, 1.8 V, one read each 10 ns) and the sleep bench (ff_hot, 1.98 V, 85 C) of the read path, in the final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4384f1d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - corner
+     - current
+   * - VDD, reads at 100 MHz
+     - tt
+     - 65.2 uA
+   * - VDDA, reads at 100 MHz
+     - tt
+     - 78.1 uA
+   * - input pins, reads at 100 MHz
+     - tt
+     - 17.5 uA
+   * - VDD and VDDA in sleep, array excluded
+     - ff_hot
+     - 40.2 nA
+   * - array in sleep, VSSA
+     - ff_hot
+     - 0.803 nA

@@ -27,7 +27,13 @@ SOURCES = {
     "flow":  "routed sequencer, stock flow",
     "model": "model against the extracted core",
 }
-NETLIST_WORDS = {"layout": "extracted", "schematic": "schematic"}
+# signoff labels every row of the read path's configuration "schematic",
+# because the column and column select stay schematics there; its drawn
+# cells are still simulated from their extraction.
+NETLIST_WORDS = {
+    "readpath": {"schematic": "extracted core, schematic column"},
+    "core":     {"layout": "extracted"},
+}
 
 
 def load(config):
@@ -76,10 +82,10 @@ def margin(limit, numbers):
     return min(spans)
 
 
-def source_of(row, bench, found):
+def source_of(config, row, bench, found):
     if bench in SOURCES:
         return SOURCES[bench]
-    words = sorted(NETLIST_WORDS.get(netlist, netlist) for netlist in found if netlist)
+    words = sorted(NETLIST_WORDS[config].get(netlist, netlist) for netlist in found if netlist)
     if not words:
         raise SystemExit(f"results: no netlist recorded for row {row}")
     return " and ".join(words)
@@ -120,7 +126,7 @@ def table(config, run, benches):
         out += [f"     - {figure(values[row][corner]) if corner in values[row] else '-'}"
                 for corner in corners]
         out += [f"     - {unit}", f"     - {'-' if room is None else f'{room:.4g}'}",
-                f"     - {source_of(row, benches.get(row, ''), sources[row])}", f"     - {status}"]
+                f"     - {source_of(config, row, benches.get(row, ''), sources[row])}", f"     - {status}"]
         return out
 
     for item in items:
@@ -154,8 +160,8 @@ def area_table(run):
     """Cells of the drawn core, from the analog run's figures."""
     report = json.loads((ROOT / "build" / "signoff" / "core" / "report.json").read_text())
     figures = report["figures"]
-    lines = ["The drawn core's cells are given below, from the analog configuration's "
-             f"{run}. The cells are stacked in one column.", "",
+    lines = ["The drawn core's cells are given below, as the analog configuration measured "
+             f"them in {run}. The cells are stacked in one column.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - cell", "     - width", "     - area"]
     for cell in ("conveyor", "current_latch", "header", "output_latch"):
@@ -181,8 +187,8 @@ def supply_table(run):
             ("VDD and VDDA in sleep, array excluded", "ff_hot", sleep["current_na"], "nA"),
             ("array in sleep, VSSA", "ff_hot", sleep["array_na"], "nA")]
     lines = ["The average supply currents are given below, from the energy bench (tt, 1.8 V, "
-             "one read each 10 ns) and the sleep bench (ff_hot, 1.98 V, 85 C) of the read path's "
-             f"{run}.", "",
+             "one read each 10 ns) and the sleep bench (ff_hot, 1.98 V, 85 C) of the read path, "
+             f"in {run}.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - supply", "     - corner", "     - current"]
     for name, corner, value, unit in rows:

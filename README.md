@@ -26,68 +26,70 @@ SystemVerilog sequencer on a 400 MHz clock runs the column.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/readpath.toml` and
-`signoff run signoff/core.toml` of 2026-12-25, the final run: `.ci/run`
-on a clean clone with an empty HOME, which took 1604 s on 8 cores. The read
-path's rows simulate the drawn core (conveyor, current latch, header and
-output latch) from its extracted layout, capacitance only, and the
-column, column select and write driver from their schematics with
-junction areas and estimated wire loads. The crossings are schematic
-runs. The table gives the worst corner of each row. The last line of
-each run is `SIGNOFF OPEN`: every row that fails is listed in
-`signoff/pending`. Every row at every corner is in `doc/results.rst`.
+Every figure below comes from the final run: `.ci/run` on a clean clone
+with an empty HOME on 2026-12-25 (commit 4384f1d), which ran `signoff run
+signoff/readpath.toml` and `signoff run signoff/core.toml` and took
+1778 s on 8 cores. The read path's rows simulate the drawn core
+(conveyor, current latch, header and output latch) from its extracted
+layout, capacitance only, and the column, column select and write driver
+from their schematics with junction areas and estimated wire loads. The
+table gives the worst corner of each row. The last line of each run is
+`SIGNOFF OPEN`, so the IP is not signed off: every row that fails is
+listed in `signoff/pending` with its reason. Every row at every corner,
+with its margin, is in `doc/results.rst`, and `doc/datasheet.rst` is the
+datasheet.
 
-| row | limit | result | worst corner | netlist | status |
+| row | limit | result | worst corner | source | status |
 |---|---|---|---|---|---|
 | write and read back 32 words (function, function_typical) | 32 reads | 32 | all five | extracted core | met |
-| SEN to DOUT, read of 0 against the measured mean + 6 sigma, 12.7 uA (delay) | 1.5 ns | 1.920 ns | ss_cold | extracted core | open (1.687 ns against 10 uA) |
+| SEN to DOUT, read of 0 against the measured mean + 6 sigma, 12.7 uA (delay) | 1.5 ns | 1.920 ns | ss_cold | extracted core | open |
 | SLEEP falling to valid DOUT, smallest passing wait (wake) | 10 ns | 6.08 ns, wait 0 | ss_cold | extracted core | met |
 | BL to BLB while sensing (bitline_difference) | 50 mV | 187 mV | ss_cold | extracted core | open |
 | read-path current in sleep (sleep_current) | 50 nA | 40.2 nA | ff_hot | extracted core | met |
 | energy a read at 100 MHz, input pins counted (energy) | 2.0 pJ | 2.90 pJ | tt | extracted core | open |
-| sense margin (goal) | 1.0 | 1.46 | sigma at ss_cold | extracted core | met |
-| offset mean, 30 samples (offset_mean, project) | within 1 uA | -0.51 uA | every corner | extracted core | met |
-| offset sigma, 30 samples (offset_sigma, project) | 1.5 uA | 2.02 uA | ss_cold | extracted core | open |
-| load over cell current (load_to_cell, project) | 1.2 to 1.5 | 1.22 to 1.38 | sf_cold | schematic column select | met |
+| model against transistors, SEN to DOUT (model_agreement) | 15% | 5.6% | fs_cold | model against the extracted core | met |
+| sense margin (goal) | 1.0 | 1.47 | sigma at ss_cold | extracted core | met |
+| offset mean, 30 samples (offset_mean, project, judged at tt) | within 1 uA | -0.51 uA | tt | extracted core | met |
+| offset sigma, 30 samples (offset_sigma, project, judged at tt, printed at every corner) | 1.5 uA | 1.63 uA at tt, 2.01 uA at ss_cold | ss_cold | extracted core | open |
+| load over cell current (load_to_cell, project) | 1.2 to 1.5 | 1.22 to 1.38 | sf_cold | extracted core | met |
 | VVDD to 95% after SLEEP falls (vvdd_rise, project) | 2 ns | 1.29 ns | ss_cold | extracted core | met |
-| VB 2.5 ns after waking (replica_start, project) | 4 mV | 17.8 mV | sf_cold | schematic column select | open |
-| conveyor input resistance at the read point and at balance | above 0 | positive | every corner | extracted core | met |
-| delay change with twice the bit-line capacitance (stretch) | 15% | 1.58% | ss_cold | extracted core | met |
-| core cells: DRC (KLayout and Magic), LVS, extraction | clean | clean | four cells | layout | met |
-| core area (goal of the plan) | 1,500 um2 | 2,063 um2 | | layout | open |
-| sequencer setup slack, slow and fast corners, 5% derate (logic_setup) | 0 ns | -0.565 ns | slow (ss, -40 C, 1.60 V) | routed sequencer | open |
-| sequencer hold slack, same run (logic_hold) | 0 ns | 0.116 ns | fast (ff, -40 C, 1.95 V) | routed sequencer | met |
+| VB 2.5 ns after waking (replica_start, project) | 4 mV | 17.8 mV | sf_cold | extracted core | open |
+| conveyor input resistance at the read point and at balance (project) | above 0 | 1758 ohm at least | sf_cold | extracted core | met |
+| delay change with twice the bit-line capacitance (stretch) | 15% | 5.0% | ss_cold | extracted core | met |
+| sequencer bench, failures (logic_bench) | 0 | 0 | one run | model and RTL in Icarus | met |
+| sequencer outputs unknown after reset (logic_reset) | 0 | 0 | one run | RTL in Icarus | met |
+| sequencer setup slack, slow and fast corners, 5% derate (logic_setup) | 0 ns | 0.052 ns | slow (ss, -40 C, 1.60 V) | routed sequencer | met |
+| sequencer hold slack, same run (logic_hold) | 0 ns | 0.117 ns | fast | routed sequencer | met |
 | sequencer routing and antenna violations, same run (logic_routed) | 0 | 0 | | routed sequencer | met |
-| real-number model, sequencer bench, reset test | | not built | | | pending |
+| core cells: DRC (KLayout and Magic), LVS, extraction | clean | clean | four cells | layout | met |
+| core latch resolving a weak read, SEN to OUT (latch_resolve, project) | 0.75 ns | 0.934 ns | ss_cold | extracted cell | open |
+| core width | 40 um | 26.5 um | | layout | met |
+| core area (goal of the plan) | 1,500 um2 | 2,063 um2 | | layout | open |
+| planted faults: header at a fifth, DOUT driver at minimum length, wait counter one short, latch finger left off | caught | 4 of 4 | | | met |
 
-The sequencer's three rows come instead from `signoff sim signoff/readpath.toml flow`
-of 2026-12-25, which ran `flow/flow.sh` through the kit's stock OpenROAD
-flow (`doc/flow.rst`).
-
-The core is drawn by `layout/core.py` into `build/gds/`, 26.5 um wide at
-most (`signoff run signoff/core.toml`, same run), and `doc/plots/core.png` shows it. `make crossings` ran the
-shortest benches at the crossings outside the five corners, and
-`doc/crossings.rst` records them with their misses.
+The crossings outside the five corners are schematic runs of `make
+crossings`, recorded with their misses in `doc/crossings.rst`.
 
 ## Tools and use
 
-The project needs `signoff`, the machine's tested sign-off command, together
-with ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog 13 and the
-SKY130 PDK under `$PDK_ROOT`. The sequencer's flow also needs
-the OpenROAD flow scripts under `$FLOW_HOME`, with Yosys (read_slang built in),
-OpenROAD and KLayout on the path. Only `SIGNOFF PASS`, the last line of
-`signoff run`, is signed off; `SIGNOFF OPEN` means that everything that
-failed is on the pending list.
+The project needs `signoff`, the machine's tested sign-off command. Only
+`SIGNOFF PASS`, the last line of `signoff run`, is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+It also needs ngspice 45 (with d_cosim and Icarus's ivlng), Icarus
+Verilog 13, the SKY130 PDK under `$PDK_ROOT`, and for the sequencer's
+flow the OpenROAD flow scripts under `$FLOW_HOME` with Yosys (read_slang
+built in), OpenROAD and KLayout on the path. `make` installs what is
+missing and the Python packages into `build/venv` (`scripts/setup.sh`).
 
 | command | what it does |
 |---|---|
-| `make read` | builds the sequencer's co-simulation and runs the whole-circuit read at tt, printing its figures |
-| `make test` | runs pytest, then `signoff run` on each configuration in `signoff/` |
-| `.ci/run` | installs the Python packages into `build/venv`, runs `make test`, and prints `signoff/pending` and its run time |
-| `make flow` | takes the sequencer through the kit's stock OpenROAD flow into `build/flow/` and prints its slacks and violations (about 4 minutes on 2 threads) |
+| `make read` | sets up, builds, runs the whole-circuit read at tt on the extracted core, prints its figures and leaves the waveforms in `build/read/read_tt.png` |
+| `make test` | sets up, builds, runs pytest, then `signoff run` on each configuration in `signoff/` |
+| `.ci/run` | the same set-up, `make build` and `make test`, then prints `signoff/pending` and its run time |
+| `make flow` | takes the sequencer through the kit's stock OpenROAD flow into `build/flow/` and prints its slacks and violations (about 2 minutes on 2 threads) |
+| `make model-plot` | runs the model bench at ss_cold and tt and a latch sweep, and writes `doc/plots/model_delay.png` and its CSV (outside CI, about 10 minutes) |
 | `make crossings` | runs the shortest benches at the corner crossings and writes `doc/crossings.rst` (outside CI, about 16 minutes on 8 cores) |
 | `make sensitivity`, `make noise` | offset share of each matched pair, and the noise estimate, recorded in `doc/budgets.rst` |
-| `make model-plot` | runs the model bench at ss_cold and tt and a latch sweep on the same netlists, and writes `doc/plots/model_delay.png` and its CSV (outside CI, about 10 minutes) |
 | `make layout`, `make png` | draws the core into `build/gds/`, and its picture `doc/plots/core.png` |
 
 ## Layout of the project
@@ -96,10 +98,11 @@ failed is on the pending list.
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `column.spice` is typed out by `scripts/column.py` |
 | `rtl/` | the sequencer |
+| `model/` | the real-number model of the read path |
 | `flow/` | the sequencer's flow script, its settings and constraints, and the reader of its figures |
 | `layout/` | `core.py`, the gdstk script that draws the core |
-| `benches/` | ngspice benches, the co-simulation wrapper and drivers, the wake bench's runner |
-| `readpath/` | waveform measurements used by the benches |
+| `benches/` | ngspice benches, the co-simulation wrapper and drivers, the command benches (wake, model, logic and reset) and their SystemVerilog testbenches |
+| `readpath/` | waveform measurements, the model's fit and the command benches' deck helpers |
 | `scripts/` | gm/ID tables, column netlist, crossings, offset shares, noise, results tables and plots |
 | `signoff/` | the read path's and the core's configurations, locked limits copy and the pending list |
 | `doc/` | datasheet, budgets, review table, design notes, gm/ID tables and plots |
