@@ -100,7 +100,7 @@ and N2, so the input resistance stays positive at balance.
 =============================
 
 The diagram below is the wake bench's read from sleep at a wait of 0,
-at tt on the extracted core, from the sign-off run named in section 5.
+at tt on the extracted core, from the run named in section 5.
 SLEEP falls on the clock edge that accepts the read, VVDD rises behind
 the header, WL and CL rise one edge later, SEN one edge after them, and
 DOUT follows SEN by the SEN-to-DOUT delay.
@@ -123,7 +123,10 @@ project's rows and their reasons are in ``signoff/readpath.toml`` and
 ``signoff/core.toml``, and rows that are open stand in
 ``signoff/pending`` with their reasons. The tables, the core's area and
 the supply currents are written by ``scripts/results.py`` from the run
-named in their first lines.
+named in their first lines. The offset rows run 30 samples at every
+corner. The sign-off command judges them at tt and prints the sigma of
+each other corner as a row of its own (``offset_sigma_ss_cold`` and so
+on), which gates nothing.
 
 .. include:: results.rst
 
