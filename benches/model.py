@@ -139,7 +139,7 @@ def main():
         model_folder.mkdir(exist_ok=True)
         write_parameters(model_folder / "model_parameters.svh", params, currents, wake)
 
-        # the delay bench's reads, each with ioffset + ileak fed against it
+        # the delay bench's reads, each with ioffset + ileak drawn against it from the other bit line
         model_ns, transistor_ns = {}, {}
         for read in reads:
             model_ns[read], value = run_model(model_folder, ioffset_ua, ileak_ua, read)
