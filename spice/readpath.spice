@@ -10,6 +10,8 @@ xcol  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 +     BL BLB VDDA VSSA column
 
 xsel  BL BLB RBL RBLB CL WE WBL WBLB SLEEP VB VDDA VSS column_select
+xbias CL SLEEP VB VDDA VSS bias
+xclmp BL BLB RBL RBLB CL WE SLEEP VB VDDA VSS clamp
 xwd   DIN WE WBL WBLB VDD VSS write_driver
 xcv   RBL RBLB DL DLB CL SLEEP VB VDD VSS conveyor
 xlat  DL DLB SEN OUT OUTB VVDD VDD VSS current_latch

@@ -41,7 +41,7 @@ bsinkb xdut.blb 0 i = v(sinkb) * v(win) * max(0, min(1, v(cl) / {vdd}))
 * wake boost cleared, as after the first read of a wake
 * Armed, it would hold VB off its read value through the first read and
 * with it the cell and load currents that this run reports.
-.ic v(xdut.xsel.arm)=0 v(xdut.xsel.armb)={vdd}
+.ic v(xdut.xbias.arm)=0 v(xdut.xbias.armb)={vdd}
 
 .control
 set num_threads=1
