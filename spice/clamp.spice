@@ -47,4 +47,62 @@ xteq  BL  ENB BLB VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xrqn  RBL EN  RBLB VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrqp  RBL ENB RBLB VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ==============================================================
+* Recovery after a write
+* ==============================================================
+
+* armed by WE or in sleep, cleared by the next CL edge
+xra1  RA1    CL     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xra2  ARM    ARMB   RA1    VDDA sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xra3  ARM    CL     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xra4  ARM    ARMB   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrb1  RB1    WE     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrb2  RB2    SLEEP  RB1    VDDA sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrb3  ARMB   ARM    RB2    VDDA sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrb4  ARMB   WE     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrb5  ARMB   SLEEP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrb6  ARMB   ARM    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* recovery enable: armed and the clamp on
+xrc1  RECB   ARM    VDDA   VDDA sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrc2  RECB   EN     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrc3  RECB   ARM    RC1    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrc4  RC1    EN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrc5  REC    RECB   VDDA   VDDA sky130_fd_pr__pfet_01v8     w=2     l=0.25  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xrc6  REC    RECB   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* one recovery stack a line
+* Six load units into a copy of the clamp's read side at six times its
+* width and a sixth of its resistance hold RAS and RBS at the clamp
+* level with six times the clamp's pull-up. The stacks draw current only
+* in the cycle after a write or on waking, and reach their lines through
+* transmission gates: an off low-Vt PMOS would leak into the line at
+* ff_hot, and a plain one alone is weak near 1.1 V at ss_cold.
+xua1  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xua2  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xua3  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xua4  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xua5  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xua6  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xwa   BL     RECB   RAS    VDDA sky130_fd_pr__pfet_01v8     w=8     l=0.25  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xva   BL     REC    RAS    VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xrpa  RAS    RAP   VSS  sky130_fd_pr__res_high_po_2p85 l=4.25
+xya   RAD    RAD    RAP    RAP  sky130_fd_pr__pfet_01v8_lvt w=114   l=0.35  ad=33.06  as=33.06  pd=228.58 ps=228.58
+xza   RAD    RAD    RAN    VSS  sky130_fd_pr__nfet_01v8_lvt w=141   l=0.35  ad=40.89  as=40.89  pd=282.58 ps=282.58
+xrna  RAN    RAF   VSS  sky130_fd_pr__res_high_po_2p85 l=4.25
+xfa   RAF    REC    VSS    VSS  sky130_fd_pr__nfet_01v8     w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
+
+xub1  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xub2  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xub3  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xub4  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xub5  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xub6  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xwb   BLB    RECB   RBS    VDDA sky130_fd_pr__pfet_01v8     w=8     l=0.25  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xvb   BLB    REC    RBS    VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xrpb  RBS    RBP   VSS  sky130_fd_pr__res_high_po_2p85 l=4.25
+xyb   RBD    RBD    RBP    RBP  sky130_fd_pr__pfet_01v8_lvt w=114   l=0.35  ad=33.06  as=33.06  pd=228.58 ps=228.58
+xzb   RBD    RBD    RBN    VSS  sky130_fd_pr__nfet_01v8_lvt w=141   l=0.35  ad=40.89  as=40.89  pd=282.58 ps=282.58
+xrnb  RBN    RBF   VSS  sky130_fd_pr__res_high_po_2p85 l=4.25
+xfb   RBF    REC    VSS    VSS  sky130_fd_pr__nfet_01v8     w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
 .ends clamp
