@@ -32,12 +32,12 @@ iout xdut.rblb 0 pwl(0 0 30n 0 30.1n 1u 60n 1u 60.1n -1u)
 
 .control
 set num_threads=1
-* The extracted conveyor renumbers its devices, so only nets and the
-* schematic column select are probed here; conveyor_margins.sp takes the
-* conveyor's own device margins on the schematic.
+* Only nets of the conveyor are probed, because Magic renames its
+* devices; the column select stays schematic and keeps its device names.
 save v(xdut.rbl) v(xdut.rblb) v(xdut.bl) v(xdut.blb) v(xdut.dl) v(xdut.dlb)
 + @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsel.xlb1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsel.xlb1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsel.xpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsel.xpb.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10p 90n
 
 * read operating point, then the step either way
@@ -47,6 +47,17 @@ meas tran neg_rbl  find v(xdut.rbl)  at=89n
 meas tran neg_rblb find v(xdut.rblb) at=89n
 let rin = ((pos_rbl - pos_rblb) - (neg_rbl - neg_rblb)) / 2u
 echo "rin_ohm = $&rin"
+
+* cell current at the read point, before the step
+* Both loads carry the same current, so the two read pass devices differ
+* by what the cell sinks from BLB.
+meas tran pass_bl  find @m.xdut.xsel.xpa.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
+meas tran pass_blb find @m.xdut.xsel.xpb.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
+let cell = abs(pass_bl) - abs(pass_blb)
+let cell_ua = cell * 1e6
+let rin_cell = rin * cell * 1000
+echo "cell_ua = $&cell_ua"
+echo "rin_cell_mv = $&rin_cell"
 
 * margins to saturation at the read point, before the step
 meas tran la_vds  find @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vds]     at=29n
