@@ -37,7 +37,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sen) v(cl) v(exp) v(dout)
++ v(xdut.xlat.seni) v(xdut.xlat.a) v(xdut.xlat.ab) v(xdut.out) v(xdut.outb)
++ v(xdut.xout.d) v(xdut.xout.db)
 tran 20p 60n
 wrdata delay.dat v(sen) v(cl) v(exp) v(dout)
+
+* stage nodes, in the order of the measure's stage file
+wrdata stages.dat v(sen) v(xdut.xlat.seni) v(xdut.xlat.a) v(xdut.xlat.ab) v(xdut.out)
++ v(xdut.outb) v(xdut.xout.d) v(xdut.xout.db) v(dout)
 .endc
 .end

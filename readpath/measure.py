@@ -13,6 +13,10 @@ from readpath.waves import WaveError, crossings, first_crossing, load, sample, s
 READ_COLUMNS  = ("time", "sen", "cl", "exp", "dout", "bl", "blb")
 DELAY_COLUMNS = ("time", "sen", "cl", "exp", "dout")
 WAKE_COLUMNS  = ("time", "sleep", "sen", "cl", "exp", "dout", "vvdd", "vb")
+STAGE_COLUMNS = ("time", "sen", "seni", "a", "ab", "out", "outb", "d", "db", "dout")
+
+# Each latch node drives its own output inverter.
+OUTPUT_OF = {"a": "out", "ab": "outb"}
 
 TOLERANCE = 0.1
 
@@ -138,13 +142,60 @@ def measure_delay(path, vdd, number, listing=None):
     return {"sen_to_dout_ns": (crossing - read.t_sen) * 1e9}
 
 
-def measure_delays(path, vdd, numbers, listing=None):
-    """Figure of the delay bench: the slowest of several reads, and each read's delay."""
+def measure_delays(path, vdd, numbers, listing=None, stages=None):
+    """Figure of the delay bench: the slowest of several reads, and each read's delay.
+
+    With a stages file, the stage times of the slowest read are added.
+    """
     if not numbers:
         raise WaveError(f"{path}: no read asked")
     figures = {f"read{number}_ns": measure_delay(path, vdd, number, listing)["sen_to_dout_ns"]
                for number in numbers}
-    return {"sen_to_dout_ns": largest(list(figures.values())), **figures}
+    slowest = largest(list(figures.values()))
+    result = {"sen_to_dout_ns": slowest, **figures}
+    if stages is not None:
+        number = next(number for number in numbers if figures[f"read{number}_ns"] == slowest)
+        read = find_reads(load(path, DELAY_COLUMNS), vdd)[number]
+        result.update(stage_times(stages, vdd, read))
+    return result
+
+
+def stage_times(path, vdd, read):
+    """SEN to SENI, latch node, output, D or DB and DOUT of one read, each at VDD/2, in ns.
+
+    The latch stage ends where A or AB first falls, the output stage where
+    that node's own output rises, and the D stage where D or DB first
+    crosses. The last stage ends at the last DOUT crossing of the read, as
+    the delay does.
+    """
+    waves = load(path, STAGE_COLUMNS)
+    time, half = waves.time, vdd / 2
+
+    t_sen = first_crossing(time, waves["sen"], half, "rise", after=read.t_sen - 1e-12)
+    if t_sen is None or abs(t_sen - read.t_sen) > 1e-12:
+        raise WaveError(f"{waves.path}: SEN does not rise at {read.t_sen * 1e9:.4f} ns "
+                        "as in the delay file")
+
+    def first(names, edge, after, stage):
+        found = [(first_crossing(time, waves[name], half, edge, after=after), name) for name in names]
+        found = [(at, name) for at, name in found if at is not None and at <= read.t_end]
+        if not found:
+            raise WaveError(f"{waves.path}: {' or '.join(name.upper() for name in names)} never crosses "
+                            f"{half:.3f} V after {after * 1e9:.4f} ns, so {stage} has no end")
+        return min(found)
+
+    t_seni, _     = first(["seni"], "rise", t_sen, "the SENI stage")
+    t_latch, node = first(["a", "ab"], "fall", t_seni, "the latch stage")
+    t_out, _      = first([OUTPUT_OF[node]], "rise", t_latch, "the output stage")
+    t_d, _        = first(["d", "db"], "any", t_out, "the D stage")
+    t_dout = last_crossing(time, waves["dout"], read, vdd)
+    if t_dout is None or t_dout < t_d:
+        raise WaveError(f"{waves.path}: DOUT does not cross {half:.3f} V after D or DB "
+                        f"({t_d * 1e9:.4f} ns) in read {read.index}")
+
+    ends = [t_sen, t_seni, t_latch, t_out, t_d, t_dout]
+    names = ["stage_seni_ns", "stage_latch_ns", "stage_out_ns", "stage_d_ns", "stage_dout_ns"]
+    return {name: (stop - start) * 1e9 for name, start, stop in zip(names, ends, ends[1:])}
 
 
 def measure_change(base_path, loaded_path, vdd, numbers, listing=None):
@@ -254,6 +305,7 @@ def parse(argv):
     delay = commands.add_parser("delay", help="SEN to DOUT delay of the slowest of some reads")
     delay.add_argument("file")
     delay.add_argument("--read", type=int, nargs="+", required=True, dest="numbers")
+    delay.add_argument("--stages", help="file of the stage nodes, for the slowest read's stage times")
 
     change = commands.add_parser("change", help="change of the slowest read's delay with a heavier load")
     change.add_argument("base")
@@ -279,7 +331,7 @@ def main(argv=None):
         if options.command == "read":
             figures = measure_read(options.file, vdd, listing)
         elif options.command == "delay":
-            figures = measure_delays(options.file, vdd, options.numbers, listing)
+            figures = measure_delays(options.file, vdd, options.numbers, listing, options.stages)
         elif options.command == "change":
             figures = measure_change(options.base, options.loaded, vdd, options.numbers, listing)
         else:

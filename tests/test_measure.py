@@ -250,6 +250,126 @@ def test_delay_of_missing_read_fails(tmp_path):
 
 
 # --------------------------------------------------------------
+# Delay stages
+# --------------------------------------------------------------
+
+# Stage ends after SEN, in ns: SENI, latch node, output, D or DB, DOUT
+STAGE_ENDS = (0.2, 1.0, 1.2, 1.3, 1.6)
+
+
+def stage_signals(expected, ends=STAGE_ENDS, falling="ab", first="d"):
+    """Stage nodes of two reads: a 1 - expected at 0 ns, then `expected` with SEN at 15 ns.
+
+    In the second read `falling` drops from VDD through VDD/2 at its
+    stage end, its own output rises, and `first` of D and DB crosses
+    before the other. The other latch node dips 0.3 V and recovers.
+    """
+    base = 10.0
+    seni, latch, output, moved, dout = (base + 5 + end for end in ends)
+    other = {"a": "ab", "ab": "a"}[falling]
+    start, value = (0.0, VDD) if expected else (VDD, 0.0)
+    late = {"d": "db", "db": "d"}[first]
+    d_start = {"d": start, "db": VDD - start}
+
+    signals = {"sen":  step(0, VDD, 5) + step(VDD, 0, 8) + step(0, VDD, base + 5) + step(VDD, 0, base + 8),
+               "seni": step(0, VDD, 5.2) + step(VDD, 0, 8.2) + step(0, VDD, seni) + step(VDD, 0, base + 8.2),
+               falling: [(0, VDD), (latch - 0.2, VDD), (latch + 0.2, 0), (base + 8.2, 0), (base + 8.4, VDD)],
+               other: [(0, VDD), (latch - 0.2, VDD), (latch, VDD - 0.3), (latch + 0.4, VDD)],
+               measure.OUTPUT_OF[falling]: [(0, 0)] + step(0, VDD, output) + step(VDD, 0, base + 8.3),
+               measure.OUTPUT_OF[other]: [(0, 0)],
+               first: [(0, d_start[first])] + step(d_start[first], VDD - d_start[first], moved),
+               late: [(0, d_start[late])] + step(d_start[late], VDD - d_start[late], moved + 0.05),
+               "dout": [(0, start)] + step(start, value, dout)}
+    return signals
+
+
+def stage_files(folder, expected, **options):
+    """Delay file and stage file of the same two reads."""
+    delay = delay_file(folder, [{"expected": 1 - expected, "dout": [(0, VDD * (1 - expected))]},
+                                {"expected": expected,
+                                 "dout": settle(VDD * expected, VDD * (1 - expected),
+                                                at=options.get("ends", STAGE_ENDS)[-1])}])
+    stages = write(folder / "stages.txt", measure.STAGE_COLUMNS,
+                   stage_signals(expected, **options), 20)
+    return delay, stages
+
+
+@pytest.mark.parametrize("expected, falling, first", [(0, "ab", "d"), (1, "a", "db"), (0, "a", "db"),
+                                                      (1, "ab", "d")])
+def test_known_stage_times_in_both_polarities(tmp_path, expected, falling, first):
+    delay, stages = stage_files(tmp_path, expected, falling=falling, first=first)
+    code, stdout, stderr = run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+    assert code == 0, stderr
+    result = figures(stdout)
+    assert result["sen_to_dout_ns"] == pytest.approx(1.6, abs=1e-3)
+    assert result["stage_seni_ns"] == pytest.approx(0.2, abs=1e-3)
+    assert result["stage_latch_ns"] == pytest.approx(0.8, abs=1e-3)
+    assert result["stage_out_ns"] == pytest.approx(0.2, abs=1e-3)
+    assert result["stage_d_ns"] == pytest.approx(0.1, abs=1e-3)
+    assert result["stage_dout_ns"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_stage_times_add_up_to_the_delay(tmp_path):
+    ends = (0.15, 0.9, 1.25, 1.3, 1.75)
+    delay, stages = stage_files(tmp_path, 0, ends=ends)
+    code, stdout, stderr = run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+    assert code == 0, stderr
+    result = figures(stdout)
+    total = sum(value for name, value in result.items() if name.startswith("stage_"))
+    assert total == pytest.approx(result["sen_to_dout_ns"], abs=1e-6)
+    assert result["stage_latch_ns"] == pytest.approx(0.75, abs=1e-3)
+
+
+def test_stage_output_is_the_falling_nodes_own(tmp_path):
+    # AB falls, but only OUT (the output of A) rises: the output stage has no end.
+    signals = stage_signals(0, falling="ab")
+    signals["out"], signals["outb"] = signals["outb"], signals["out"]
+    delay, _ = stage_files(tmp_path, 0)
+    stages = write(tmp_path / "swapped.txt", measure.STAGE_COLUMNS, signals, 20)
+    code, stdout, stderr = run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+    assert code != 0
+    assert stdout == ""
+    assert "OUTB never crosses" in stderr
+
+
+def test_stage_latch_that_never_falls_fails(tmp_path):
+    signals = stage_signals(0)
+    signals["a"] = signals["ab"] = [(0, VDD)]
+    delay, _ = stage_files(tmp_path, 0)
+    stages = write(tmp_path / "still.txt", measure.STAGE_COLUMNS, signals, 20)
+    with pytest.raises(waves.WaveError, match="A or AB never crosses"):
+        measure.measure_delays(delay, VDD, [1], stages=stages)
+
+
+def test_stage_file_of_another_run_fails(tmp_path):
+    signals = stage_signals(0)
+    signals["sen"] = step(0, VDD, 5) + step(VDD, 0, 8) + step(0, VDD, 15.5) + step(VDD, 0, 18)
+    delay, _ = stage_files(tmp_path, 0)
+    stages = write(tmp_path / "other.txt", measure.STAGE_COLUMNS, signals, 20)
+    code, stdout, stderr = run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+    assert code != 0
+    assert stdout == ""
+    assert "as in the delay file" in stderr
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("missing", None,                                                          "no such file"),
+    ("columns", lambda lines: [" ".join(line.split()[:-1]) for line in lines], "9 columns"),
+    ("garbled", lambda lines: lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:],   "not numeric"),
+])
+def test_bad_stage_file_fails(tmp_path, name, change, message):
+    delay, stages = stage_files(tmp_path, 0)
+    if change is None:
+        stages.unlink()
+    else:
+        stages.write_text("\n".join(change(stages.read_text().splitlines())) + "\n")
+    code, stdout, stderr = run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+    assert code != 0
+    assert stdout == ""
+    assert message in stderr
+
+
+# --------------------------------------------------------------
 # Read verdicts and bit-line difference
 # --------------------------------------------------------------
 
