@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: setup build read test pytest signoff gmid column layout png crossings sensitivity noise flow model-plot clean
+.PHONY: setup build read test pytest signoff gmid column metered layout png crossings sensitivity noise flow model-plot clean
 
 # --------------------------------------------------------------
 # Build
@@ -21,7 +21,7 @@ setup: $(SETUP)
 $(SETUP): scripts/setup.sh
 	scripts/setup.sh
 
-build: $(SETUP) $(VVP) column layout
+build: $(SETUP) $(VVP) column metered layout
 
 $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 	mkdir -p $(dir $@)
@@ -30,6 +30,10 @@ $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 column:
 	$(PYTHON) scripts/column.py
 	git diff --exit-code -- spice/column.spice
+
+metered:
+	$(PYTHON) scripts/metered_top.py
+	git diff --exit-code -- benches/readpath_metered.spice
 
 layout:
 	$(PYTHON) layout/core.py

@@ -40,5 +40,11 @@ let current = iavg * 1e9
 let array = iarray * 1e9
 echo "current_na = $&current"
 echo "array_na = $&array"
+
+* VDDA's share, the array's current taken out as above
+let ivdda_path = -i(vdda) - i(vssa)
+meas tran ishare avg ivdda_path from=30n to=60n
+let vdda_share = ishare * 1e9
+echo "vdda_share_na = $&vdda_share"
 .endc
 .end
