@@ -48,12 +48,16 @@ gmid:
 # Main job: whole-circuit read at tt
 # --------------------------------------------------------------
 
-# The plot is made even when a row misses, and make then fails with
-# signoff's status.
+# The last line is the verdict from signoff's own row lines and the
+# pending list. Like signoff's OPEN, a pending miss does not fail make;
+# a wrong read, a missing tool or any other miss does.
 read: build
-	@status=0; signoff sim signoff/readpath.toml read --corner tt --out build/read || status=$$?; \
-	$(PYTHON) scripts/plots.py --run build/read --out build/read --only read || exit 1; \
-	echo "read waveforms: build/read/read_tt.png"; exit $$status
+	@signoff sim signoff/readpath.toml read --corner tt --out build/read 2>&1 | tee build/read.log; \
+	if [ -f build/read/spec/read/tt/read.dat ]; then \
+	    $(PYTHON) scripts/plots.py --run build/read --out build/read --only read \
+	        && echo "read waveforms: build/read/read_tt.png"; \
+	fi; \
+	$(PYTHON) scripts/read_verdict.py --log build/read.log
 
 # --------------------------------------------------------------
 # Crossings outside the sign-off corners, recorded in doc/

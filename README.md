@@ -83,7 +83,7 @@ missing and the Python packages into `build/venv` (`scripts/setup.sh`).
 
 | command | what it does |
 |---|---|
-| `make read` | sets up, builds, runs the whole-circuit read at tt on the extracted core, prints its figures and leaves the waveforms in `build/read/read_tt.png` |
+| `make read` | sets up, builds, runs the whole-circuit read at tt on the extracted core, prints its figures, leaves the waveforms in `build/read/read_tt.png` and ends with a line giving the correct reads and each open row with its pending reason; it fails only on a wrong read, a missing tool or a miss that is not pending |
 | `make test` | sets up, builds, runs pytest, then `signoff run` on each configuration in `signoff/` |
 | `.ci/run` | the same set-up, `make build` and `make test`, then prints `signoff/pending` and its run time |
 | `make flow` | takes the sequencer through the kit's stock OpenROAD flow into `build/flow/` and prints its slacks and violations (about 2 minutes on 2 threads) |
