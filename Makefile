@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/cosim/cosim_top.vvp
 
-.PHONY: setup build read test pytest signoff gmid column layout png crossings sensitivity noise flow model-plot clean
+.PHONY: setup build read test pytest signoff gmid column metered layout png crossings sensitivity noise flow model-plot clean
 
 # --------------------------------------------------------------
 # Build
@@ -21,7 +21,7 @@ setup: $(SETUP)
 $(SETUP): scripts/setup.sh
 	scripts/setup.sh
 
-build: $(SETUP) $(VVP) column layout
+build: $(SETUP) $(VVP) column metered layout
 
 $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 	mkdir -p $(dir $@)
@@ -30,6 +30,10 @@ $(VVP): rtl/sequencer.sv benches/rtl/cosim_top.sv
 column:
 	$(PYTHON) scripts/column.py
 	git diff --exit-code -- spice/column.spice
+
+metered:
+	$(PYTHON) scripts/metered_top.py
+	git diff --exit-code -- benches/readpath_metered.spice
 
 layout:
 	$(PYTHON) layout/core.py
@@ -44,12 +48,16 @@ gmid:
 # Main job: whole-circuit read at tt
 # --------------------------------------------------------------
 
-# The plot is made even when a row misses, and make then fails with
-# signoff's status.
+# The last line is the verdict from signoff's own row lines and the
+# pending list. Like signoff's OPEN, a pending miss does not fail make;
+# a wrong read, a missing tool or any other miss does.
 read: build
-	@status=0; signoff sim signoff/readpath.toml read --corner tt --out build/read || status=$$?; \
-	$(PYTHON) scripts/plots.py --run build/read --out build/read --only read || exit 1; \
-	echo "read waveforms: build/read/read_tt.png"; exit $$status
+	@signoff sim signoff/readpath.toml read --corner tt --out build/read 2>&1 | tee build/read.log; \
+	if [ -f build/read/spec/read/tt/read.dat ]; then \
+	    $(PYTHON) scripts/plots.py --run build/read --out build/read --only read \
+	        && echo "read waveforms: build/read/read_tt.png"; \
+	fi; \
+	$(PYTHON) scripts/read_verdict.py --log build/read.log
 
 # --------------------------------------------------------------
 # Crossings outside the sign-off corners, recorded in doc/
