@@ -26,11 +26,16 @@ xlb3  LB  VB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xsa   BL  CLB LA  VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsb   BLB CLB LB  VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* read pass devices
-* Low-Vt PMOS: the bit lines sit near 1.1 V, so a plain PMOS with its
-* gate at VSS is barely on at ss_cold and an NMOS does not conduct.
-xpa   RBL  CLB BL  VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpb   RBLB CLB BLB VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* read pass devices, low-Vt transmission gates
+* The bit lines sit near 1.2 V at ss_cold, where only the PMOS conducts,
+* and near 0.65 V at ff_hot, where the NMOS takes over. At 24 um the
+* PMOS alone injected enough channel charge at the CL edge to set most
+* of the offset: 8 um took sigma at ss_cold from 2.0 to 1.3 uA and the
+* delay row from 1.92 to 1.65 ns (extracted core).
+xpa   RBL  CLB BL  VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb   RBLB CLB BLB VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xna   RBL  CL  BL  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb   RBLB CL  BLB VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ==============================================================
 * Sleep state
