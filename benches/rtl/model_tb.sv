@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module model_tb #(
-    parameter real    IOFFSET_UA = 12.7,
+    parameter real    IOFFSET_UA = 10.0,
     parameter real    ILEAK_UA   = 0.0001,
     parameter integer READ       = 4
 );
