@@ -72,18 +72,17 @@ xrc5  REC    RECB   VDDA   VDDA sky130_fd_pr__pfet_01v8     w=2     l=0.25  ad=0
 xrc6  REC    RECB   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * one recovery stack a line
-* Six load units into a copy of the clamp's read side at six times its
-* width and a sixth of its resistance hold RAS and RBS at the clamp
-* level with six times the clamp's pull-up. The stacks draw current only
-* in the cycle after a write or on waking, and reach their lines through
-* transmission gates: an off low-Vt PMOS would leak into the line at
-* ff_hot, and a plain one alone is weak near 1.1 V at ss_cold.
-xua1  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xua2  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xua3  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xua4  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xua5  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xua6  RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+* One short unit at six times a load unit's W/L into a copy of the
+* clamp's read side at six times its width and a sixth of its
+* resistance holds RAS and RBS near the clamp level with six times the
+* clamp's pull-up. Six separate load units tripled the gate load of VB,
+* which then missed its settling row on waking by 22 to 25 mV; the copy
+* sets the level, so the unit's own accuracy matters little. The stacks
+* draw current only in the cycle after a write or on waking, and reach
+* their lines through transmission gates: an off low-Vt PMOS would leak
+* into the line at ff_hot, and a plain one alone is weak near 1.2 V at
+* ss_cold.
+xua   RAS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=12    l=0.25  ad=3.48   as=3.48   pd=24.58  ps=24.58
 xwa   BL     RECB   RAS    VDDA sky130_fd_pr__pfet_01v8     w=8     l=0.25  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xva   BL     REC    RAS    VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xrpa  RAS    RAP   VSS  sky130_fd_pr__res_high_po_2p85 l=4.25
@@ -92,12 +91,7 @@ xza   RAD    RAD    RAN    VSS  sky130_fd_pr__nfet_01v8_lvt w=141   l=0.35  ad=4
 xrna  RAN    RAF   VSS  sky130_fd_pr__res_high_po_2p85 l=4.25
 xfa   RAF    REC    VSS    VSS  sky130_fd_pr__nfet_01v8     w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
 
-xub1  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xub2  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xub3  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xub4  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xub5  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-xub6  RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xub   RBS    VB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=12    l=0.25  ad=3.48   as=3.48   pd=24.58  ps=24.58
 xwb   BLB    RECB   RBS    VDDA sky130_fd_pr__pfet_01v8     w=8     l=0.25  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xvb   BLB    REC    RBS    VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xrpb  RBS    RBP   VSS  sky130_fd_pr__res_high_po_2p85 l=4.25
