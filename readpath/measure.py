@@ -103,7 +103,11 @@ def smallest_passing(waits, verdicts):
 # --------------------------------------------------------------
 
 def measure_read(path, vdd, listing=None):
-    """Figures of the read bench: correct_reads, reads_seen, bl_diff_mv."""
+    """Figures of the read bench: correct_reads, reads_seen, bl_diff_mv and those of the first reads.
+
+    bl_diff_first_mv is the first read of the run, which follows waking;
+    bl_diff_write_mv is the largest of the first reads after later writes.
+    """
     waves = load(path, READ_COLUMNS)
     reads = find_reads(waves, vdd)
     if not reads:
@@ -118,9 +122,28 @@ def measure_read(path, vdd, listing=None):
 
     if listing is not None:
         report(reads, listing)
-    return {"correct_reads": sum(read.correct for read in reads),
-            "reads_seen":    len(reads),
-            "bl_diff_mv":    largest(differences) * 1e3}
+    figures = {"correct_reads": sum(read.correct for read in reads),
+               "reads_seen":    len(reads),
+               "bl_diff_mv":    largest(differences) * 1e3,
+               "bl_diff_first_mv": differences[0] * 1e3}
+    after_writes = [differences[index] for index in block_starts(reads)[1:]]
+    if after_writes:
+        figures["bl_diff_write_mv"] = largest(after_writes) * 1e3
+    return figures
+
+
+def block_starts(reads):
+    """Indices of the reads that open a block: the first, and each after a gap.
+
+    Writes raise no SEN, so a read that follows writes comes more than twice
+    the shortest read spacing after the read before it.
+    """
+    rises = [read.t_sen for read in reads]
+    spacings = np.diff(rises)
+    if not spacings.size:
+        return [0] if reads else []
+    shortest = float(spacings.min())
+    return [0] + [index + 1 for index, spacing in enumerate(spacings) if spacing > 2 * shortest]
 
 
 def measure_delay(path, vdd, number, listing=None):

@@ -49,7 +49,7 @@ def step(start, stop, at):
     return [(at - 0.025, start), (at + 0.025, stop)]
 
 
-def read_bench(reads, period=10.0, outside=0.2):
+def read_bench(reads, period=10.0, outside=0.2, gaps=None):
     """Signals of a series of reads, SEN rising at 5 ns into each period.
 
     Each read is a dict with expected (0 or 1), dout (extra (ns, V) points
@@ -58,7 +58,7 @@ def read_bench(reads, period=10.0, outside=0.2):
     """
     sen, cl, exp, dout, bl, blb = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)], [(0, 1.2)], [(0, 1.2)]
     for number, read in enumerate(reads):
-        base = number * period
+        base = number * period + sum((gaps or {}).get(index, 0.0) for index in range(number + 1))
         sen  += step(0, VDD, base + 5) + step(VDD, 0, base + 8)
         cl   += step(0, VDD, base + 2) + step(VDD, 0, base + 6)
         exp  += step(exp[-1][1], VDD * read["expected"], base + 1)
@@ -98,9 +98,9 @@ def figures(stdout):
     return found
 
 
-def read_file(folder, reads, name="read.txt"):
-    stop = len(reads) * 10.0
-    return write(folder / name, measure.READ_COLUMNS, read_bench(reads), stop)
+def read_file(folder, reads, name="read.txt", gaps=None):
+    stop = len(reads) * 10.0 + sum((gaps or {}).values())
+    return write(folder / name, measure.READ_COLUMNS, read_bench(reads, gaps=gaps), stop)
 
 
 def delay_file(folder, reads, name="delay.txt"):
@@ -383,6 +383,34 @@ def test_bl_diff_is_largest_magnitude_in_both_orders(tmp_path, first, second):
     assert result["bl_diff_mv"] == pytest.approx(58.0, abs=0.01)
     assert result["correct_reads"] == 2
     assert result["reads_seen"] == 2
+
+
+@pytest.mark.parametrize("late, early", [(0.047, 0.021), (0.021, 0.047)])
+def test_first_reads_after_waking_and_after_writes(tmp_path, late, early):
+    # Reads 0 and 3 open blocks: 40 ns of writes come before read 3.
+    reads = [{"expected": 1, "dout": settle(VDD), "diff": 0.061},
+             {"expected": 0, "dout": settle(0.0, VDD), "diff": 0.010},
+             {"expected": 1, "dout": settle(VDD, 0.0), "diff": 0.012},
+             {"expected": 0, "dout": settle(0.0, VDD), "diff": early},
+             {"expected": 1, "dout": settle(VDD, 0.0), "diff": 0.015},
+             {"expected": 0, "dout": settle(0.0, VDD), "diff": late}]
+    code, stdout, stderr = run("read", read_file(tmp_path, reads, gaps={3: 40.0, 5: 40.0}), "--vdd", VDD)
+    assert code == 0, stderr
+    result = figures(stdout)
+    assert result["bl_diff_first_mv"] == pytest.approx(61.0, abs=0.01)
+    assert result["bl_diff_write_mv"] == pytest.approx(47.0, abs=0.01)
+    assert result["bl_diff_mv"] == pytest.approx(61.0, abs=0.01)
+    assert result["correct_reads"] == 6
+
+
+def test_no_later_block_prints_no_write_figure(tmp_path):
+    reads = [{"expected": 1, "dout": settle(VDD), "diff": 0.02},
+             {"expected": 0, "dout": settle(0.0, VDD), "diff": 0.03}]
+    code, stdout, stderr = run("read", read_file(tmp_path, reads), "--vdd", VDD)
+    assert code == 0, stderr
+    result = figures(stdout)
+    assert result["bl_diff_first_mv"] == pytest.approx(20.0, abs=0.01)
+    assert "bl_diff_write_mv" not in result
 
 
 @pytest.mark.parametrize("expected, dip", [(1, -0.2), (0, 0.2), (1, -0.12)])
