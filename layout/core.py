@@ -686,12 +686,12 @@ def header(plan=None, reserve=None, shift=0.0):
 # --------------------------------------------------------------
 
 def output_latch(plan=None, reserve=None, shift=0.0):
-    # left to right; D between the write-0 NMOS and the write-1 PMOS, DB between the other two
+    # left to right; DOUT and D either side of the write-0 and write-1 stacks, DB between the other two
     parts = {
-        "driver": ([(1.5, [("DX", 0.15)], ["DOUT", "VSS"]), (0.6, [("D", 0.15)], ["VSS", "DX"])],
-                   [(2.0, [("DX", 0.25), ("DX", 0.25)], ["DOUT", "VDD", "DOUT"]), (1.2, [("D", 0.25)], ["VDD", "DX"])]),
-        "d_side": ([(3.0, [("SEN", 0.15), ("OUTB", 0.15)], ["VSS", None, "D"])],
-                   [(3.0, [("SENB", 0.25), ("OUTN", 0.15), ("OUTN", 0.15), ("SENB", 0.25)], ["VDD", "U1", "D", "U1", "VDD"])]),
+        "dout": ([(0.5, [("DB", 0.15)], ["VSS", "DOUT"])],
+                 [(1.0, [("DB", 0.25)], ["VDD", "DOUT"])]),
+        "d_side": ([(2.0, [("OUTB", 0.15), ("SEN", 0.15), ("SEN", 0.15), ("OUTB", 0.15)], ["DOUT", None, "VSS", None, "D"])],
+                   [(3.0, [("OUTN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OUTN", 0.15)], ["DOUT", None, "VDD", None, "D"])]),
         "holding": ([(0.42, [("DB", 0.5), ("D", 0.5)], ["D", "VSS", "DB"])],
                     [(0.42, [("DB", 0.25), ("D", 0.25)], ["D", "VDD", "DB"])]),
         "db_side": ([(3.0, [("OUT", 0.15), ("SEN", 0.15)], ["DB", None, "VSS"])],
@@ -705,8 +705,8 @@ def output_latch(plan=None, reserve=None, shift=0.0):
     sheet = Sheet("output_latch", reserve, plan is None)
     tracks, n_top, yd_p = bands(
         sheet, plan, 0, 60, 0,
-        nets_n=[], nets_mid=["SEN", "SENB", "OUT", "OUTN", "OUTB", "OBN", "D", "DB", "DX", "DOUT"],
-        nets_p=["U1", "U0"],
+        nets_n=[], nets_mid=["SEN", "SENB", "OUT", "OUTN", "OUTB", "OBN", "D", "DB", "DOUT"],
+        nets_p=["U0"],
         n_height=3.0, p_height=3.0, n_reach=reach(), p_reach=reach())
     n_groups = [group + (False, None) for n, _ in parts.values() for group in n]
     p_groups = [group + (False, "VDD") for _, p in parts.values() for group in p]
@@ -813,7 +813,7 @@ def current_latch(plan=None, reserve=None, shift=0.0):
                  (size["separation_w"], [("SENI", L)] * 2, ["XA", "YA", "XA"], True, None),
                  (size["equaliser_w"], [("SENB", short)], ["XA", "XB"], True, None),
                  (size["separation_w"], [("SENI", L)] * 2, ["XB", "YB", "XB"], True, None),
-                 (1.0, [("SENB", short), ("SEN", short), ("SEN", short), ("SENB", short)],
+                 (1.5, [("SENB", short), ("SEN", short), ("SEN", short), ("SENB", short)],
                   ["SENI", "VSS", "SENB", "VSS", "SENI"], False, None)])
     right_n, spans = row(sheet, 0.2, n_top, False, groups, sources, latch, "n")
 
@@ -828,9 +828,9 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     pair_p = {"A": island_p("A", "AB"), "B": island_p("AB", "A")}
     right = [(size["output_p_w"], [("A", L)] * 3, ["OUT", "VVDD", "OUT", "VVDD"], True, "VDD"),
              (size["output_p_w"], [("AB", L)] * 3, ["VVDD", "OUTB", "VVDD", "OUTB"], True, "VDD"),
-             (1.0, [("SENI", L)] * 3, ["VVDD", "AB", "A", "VVDD"], True, "VDD"),
-             (2.0, [("SEN", 0.25)], ["SENB", "VDD"], False, "VDD"),
-             (1.75, [("SENB", 0.25)] * 4, ["SENI", "VDD", "SENI", "VDD", "SENI"], False, "VDD")]
+             (0.6, [("SENI", L)] * 3, ["VVDD", "AB", "A", "VVDD"], True, "VDD"),
+             (1.5, [("SEN", 0.25)] * 2, ["SENB", "VDD", "SENB"], False, "VDD"),
+             (2.0, [("SENB", 0.25)] * 5, ["SENI", "VDD", "SENI", "VDD", "SENI", "VDD"], False, "VDD")]
     edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
     right_p, _ = row(sheet, edge + GROUP_GAP + shift, yd_p, True, right, supply, latch, "p")
 

@@ -8,13 +8,12 @@
 * Plain PMOS at L = 0.15 leak about 48 nA/um at ff_hot and 1.3 pA/um at
 * L = 0.25, so every PMOS that can be off in sleep is drawn at L = 0.25.
 * The separation devices' share of the offset falls with the SENI edge
-* rate, hence the 7 um PMOS of the last stage. At 8 um the energy a
-* read rose above that of the first circuit. With a 2 um first stage
-* SENI rises 35 ps sooner than with 1 um.
-xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2p SENI SENB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xs2n SENI SENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rate, hence the wide PMOS of the last stage. At 10 um and a 3 um first
+* stage SENI rises about 30 ps sooner than at 7 um and 2 um.
+xs1p SENB SEN  VDD VDD sky130_fd_pr__pfet_01v8 w=3  l=0.25 ad=0.87 as=0.87 pd=6.58  ps=6.58
+xs1n SENB SEN  VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+xs2p SENI SENB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xs2n SENI SENB VSS VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
 
 * mirror copies of N1 and N2
 * Twice the sinks: the latch sees twice the input current, which halves
@@ -52,9 +51,11 @@ xpa  A  AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16
 xpb  AB A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * precharge and equalisation while SEN is low
-xra  A  SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb  AB SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xeq  A  SENI AB   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Narrow, because their gates load SENI and their channel charge kicks A
+* and AB up as SENI rises. They still restore A and AB within the cycle.
+xra  A  SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xrb  AB SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xeq  A  SENI AB   VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * outputs rest at VSS; only the falling side drives its output up
 * The NMOS at L = 0.15 puts less than half the gate area on A. The trip
