@@ -690,13 +690,15 @@ def output_latch(plan=None, reserve=None, shift=0.0):
     parts = {
         "dout": ([(0.5, [("DB", 0.15)], ["VSS", "DOUT"])],
                  [(1.0, [("DB", 0.25)], ["VDD", "DOUT"])]),
-        "d_side": ([(2.0, [("OUTB", 0.15), ("SEN", 0.15), ("SEN", 0.15), ("OUTB", 0.15)], ["DOUT", None, "VSS", None, "D"])],
-                   [(3.0, [("OUTN", 0.15), ("SENB", 0.25), ("SENB", 0.25), ("OUTN", 0.15)], ["DOUT", None, "VDD", None, "D"])]),
+        "d_side": ([(3.0, [("OUTB", 0.15), ("SEN", 0.15)], ["DOUT", None, "VSS"]),
+                    (1.0, [("SEN", 0.15), ("OUTB", 0.15)], ["VSS", None, "D"])],
+                   [(3.0, [("OUTN", 0.15), ("SENB", 0.25)], ["DOUT", None, "VDD"]),
+                    (3.0, [("SENB", 0.25), ("OUTN", 0.15)], ["VDD", None, "D"])]),
         "holding": ([(0.42, [("DB", 0.5), ("D", 0.5)], ["D", "VSS", "DB"])],
                     [(0.42, [("DB", 0.25), ("D", 0.25)], ["D", "VDD", "DB"])]),
         "db_side": ([(3.0, [("OUT", 0.15), ("SEN", 0.15)], ["DB", None, "VSS"])],
                     [(3.0, [("SENB", 0.25), ("OBN", 0.15), ("OBN", 0.15), ("SENB", 0.25)], ["VDD", "U0", "DB", "U0", "VDD"])]),
-        "inverters": ([(2.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"])],
+        "inverters": ([(1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"])],
                       [(1.0, [("OUT", 0.25), ("OUTB", 0.25)], ["OUTN", "VDD", "OBN"])]),
         "sen": ([(0.5, [("SEN", 0.15)], ["VSS", "SENB"])],
                 [(1.0, [("SEN", 0.25)], ["VDD", "SENB"])]),
@@ -733,12 +735,12 @@ LATCH = {
     "drains":       ["XB", "SMB", "SMA", "XA"],
     "resistor":     "sky130_fd_pr__res_high_po_2p85",
     "resistor_l":   6.65,
-    "cross_n_w":    2.5,         # xna, xnb: 4 fingers each
+    "cross_n_w":    2.0,         # xna, xnb: 4 fingers each
     "cross_n_unit": 2,
     "separation_w": 4.0,         # xsa, xsb: 2 fingers each
     "equaliser_w":  2.0,         # xeqx
-    "cross_p_w":    2.0,         # xpa, xpb: 4 fingers each
-    "output_p_w":   2.0,         # xoap, xobp: 3 fingers each
+    "cross_p_w":    2.5,         # xpa, xpb: 4 fingers each
+    "output_p_w":   2.5,         # xoap, xobp: 3 fingers each
     "output_n_w":   2.0,         # xoan, xobn
     "short_l":      0.15,
 }

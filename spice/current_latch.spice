@@ -41,14 +41,15 @@ xeqx XA SENB XB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * cross-coupled pair
 * The NMOS gates are half the charge of A and AB, which the copies
-* discharge at only twice the sink current, so they are 3.5 um2, the
-* least area that holds the pair's share of the offset. At 1.4 um2 the
-* offset sigma at ss_cold was 4.3 uA.
+* discharge at only twice the sink current. At 2.8 um2 their share of the
+* offset is 0.30 uA at ss_cold, against 0.27 uA at 3.5 um2, and the read
+* is 25 ps faster. At 1.4 um2 the offset sigma at ss_cold was 4.3 uA. The
+* wider PMOS regenerate sooner once the common mode has fallen.
 * Wells of every PMOS tie to VDD, never to VVDD.
-xna  A  AB YA VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnb  AB A  YB VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpa  A  AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb  AB A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xna  A  AB YA VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb  AB A  YB VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa  A  AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xpb  AB A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * precharge and equalisation while SEN is low
 * Narrow, because their gates load SENI and their channel charge kicks A
@@ -61,8 +62,8 @@ xeq  A  SENI AB   VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174
 * The NMOS at L = 0.15 puts less than half the gate area on A. The trip
 * point must stay below the common dip of A and AB in a read right after
 * a wake, about 0.8 V at ss_cold, or the losing output rises too.
-xoap OUT  A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xoap OUT  A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xoan OUT  A  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xobp OUTB AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xobp OUTB AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xobn OUTB AB VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends current_latch
