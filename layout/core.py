@@ -692,13 +692,13 @@ def output_latch(plan=None, reserve=None, shift=0.0):
                  [(1.0, [("DB", 0.25)], ["VDD", "DOUT"])]),
         "d_side": ([(3.0, [("OUTB", 0.15), ("SEN", 0.15)], ["DOUT", None, "VSS"]),
                     (1.0, [("SEN", 0.15), ("OUTB", 0.15)], ["VSS", None, "D"])],
-                   [(3.0, [("OUTN", 0.15), ("SENB", 0.25)], ["DOUT", None, "VDD"]),
+                   [(3.0, [("SENB", 0.25), ("OUTN", 0.15), ("OUTN", 0.15), ("SENB", 0.25)], ["VDD", "U2", "DOUT", "U2", "VDD"]),
                     (3.0, [("SENB", 0.25), ("OUTN", 0.15)], ["VDD", None, "D"])]),
         "holding": ([(0.42, [("DB", 0.5), ("D", 0.5)], ["D", "VSS", "DB"])],
                     [(0.42, [("DB", 0.25), ("D", 0.25)], ["D", "VDD", "DB"])]),
         "db_side": ([(3.0, [("OUT", 0.15), ("SEN", 0.15)], ["DB", None, "VSS"])],
                     [(3.0, [("SENB", 0.25), ("OBN", 0.15), ("OBN", 0.15), ("SENB", 0.25)], ["VDD", "U0", "DB", "U0", "VDD"])]),
-        "inverters": ([(1.0, [("OUT", 0.15), ("OUTB", 0.15)], ["OUTN", "VSS", "OBN"])],
+        "inverters": ([(2.0, [("OUT", 0.15)], ["OUTN", "VSS"]), (1.0, [("OUTB", 0.15)], ["VSS", "OBN"])],
                       [(1.0, [("OUT", 0.25), ("OUTB", 0.25)], ["OUTN", "VDD", "OBN"])]),
         "sen": ([(0.5, [("SEN", 0.15)], ["VSS", "SENB"])],
                 [(1.0, [("SEN", 0.25)], ["VDD", "SENB"])]),
@@ -708,7 +708,7 @@ def output_latch(plan=None, reserve=None, shift=0.0):
     tracks, n_top, yd_p = bands(
         sheet, plan, 0, 60, 0,
         nets_n=[], nets_mid=["SEN", "SENB", "OUT", "OUTN", "OUTB", "OBN", "D", "DB", "DOUT"],
-        nets_p=["U0"],
+        nets_p=["U2", "U0"],
         n_height=3.0, p_height=3.0, n_reach=reach(), p_reach=reach())
     n_groups = [group + (False, None) for n, _ in parts.values() for group in n]
     p_groups = [group + (False, "VDD") for _, p in parts.values() for group in p]
@@ -739,7 +739,7 @@ LATCH = {
     "cross_n_unit": 2,
     "separation_w": 4.0,         # xsa, xsb: 2 fingers each
     "equaliser_w":  2.0,         # xeqx
-    "cross_p_w":    2.5,         # xpa, xpb: 4 fingers each
+    "cross_p_w":    3.0,         # xpa, xpb: 4 fingers each
     "output_p_w":   2.5,         # xoap, xobp: 3 fingers each
     "output_n_w":   2.0,         # xoan, xobn
     "short_l":      0.15,
@@ -830,7 +830,7 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     pair_p = {"A": island_p("A", "AB"), "B": island_p("AB", "A")}
     right = [(size["output_p_w"], [("A", L)] * 3, ["OUT", "VVDD", "OUT", "VVDD"], True, "VDD"),
              (size["output_p_w"], [("AB", L)] * 3, ["VVDD", "OUTB", "VVDD", "OUTB"], True, "VDD"),
-             (0.6, [("SENI", L)] * 3, ["VVDD", "AB", "A", "VVDD"], True, "VDD"),
+             (0.42, [("SENI", L)] * 3, ["VVDD", "AB", "A", "VVDD"], True, "VDD"),
              (1.5, [("SEN", 0.25)] * 2, ["SENB", "VDD", "SENB"], False, "VDD"),
              (2.0, [("SENB", 0.25)] * 5, ["SENI", "VDD", "SENI", "VDD", "SENI", "VDD"], False, "VDD")]
     edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")

@@ -48,15 +48,15 @@ xeqx XA SENB XB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * Wells of every PMOS tie to VDD, never to VVDD.
 xna  A  AB YA VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnb  AB A  YB VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpa  A  AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xpb  AB A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xpa  A  AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpb  AB A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * precharge and equalisation while SEN is low
 * Narrow, because their gates load SENI and their channel charge kicks A
 * and AB up as SENI rises. They still restore A and AB within the cycle.
-xra  A  SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xrb  AB SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xeq  A  SENI AB   VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xra  A  SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrb  AB SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xeq  A  SENI AB   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * outputs rest at VSS; only the falling side drives its output up
 * The NMOS at L = 0.15 puts less than half the gate area on A. The trip
