@@ -741,7 +741,7 @@ LATCH = {
     "equaliser_w":  2.0,         # xeqx
     "cross_p_w":    3.0,         # xpa, xpb: 4 fingers each
     "output_p_w":   2.5,         # xoap, xobp: 3 fingers each
-    "output_n_w":   2.0,         # xoan, xobn
+    "output_n_w":   1.0,         # xoan, xobn
     "short_l":      0.15,
 }
 
