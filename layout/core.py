@@ -830,7 +830,7 @@ def current_latch(plan=None, reserve=None, shift=0.0):
     pair_p = {"A": island_p("A", "AB"), "B": island_p("AB", "A")}
     right = [(size["output_p_w"], [("A", L)] * 3, ["OUT", "VVDD", "OUT", "VVDD"], True, "VDD"),
              (size["output_p_w"], [("AB", L)] * 3, ["VVDD", "OUTB", "VVDD", "OUTB"], True, "VDD"),
-             (1.0, [("SENI", L)] * 3, ["VVDD", "AB", "A", "VVDD"], True, "VDD"),
+             (0.42, [("SENI", L)] * 3, ["VVDD", "AB", "A", "VVDD"], True, "VDD"),
              (1.5, [("SEN", 0.25)] * 2, ["SENB", "VDD", "SENB"], False, "VDD"),
              (2.0, [("SENB", 0.25)] * 5, ["SENI", "VDD", "SENI", "VDD", "SENI", "VDD"], False, "VDD")]
     edge, _ = row(sheet, spans[1][0], yd_p, True, [pair_p[letter] for letter in "ABBA"], supply, latch, "p")
