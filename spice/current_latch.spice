@@ -41,10 +41,10 @@ xeqx XA SENB XB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * cross-coupled pair
 * The NMOS gates are half the charge of A and AB, which the copies
-* discharge at only twice the sink current. At 2.8 um2 their share of the
-* offset is 0.30 uA at ss_cold, against 0.27 uA at 3.5 um2, and the read
-* is 25 ps faster. At 1.4 um2 the offset sigma at ss_cold was 4.3 uA. The
-* wider PMOS regenerate sooner once the common mode has fallen.
+* discharge at only twice the sink current. At 1.4 um2 the offset sigma
+* at ss_cold was 4.3 uA; 2.8 um2 reads 25 ps faster than 3.5 um2 for a
+* share that grows by about a tenth by area. The wide PMOS
+* regenerate sooner once the common mode has fallen.
 * Wells of every PMOS tie to VDD, never to VVDD.
 xna  A  AB YA VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnb  AB A  YB VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -52,16 +52,21 @@ xpa  A  AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=2
 xpb  AB A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * precharge and equalisation while SEN is low
-* Narrow, because their gates load SENI and their channel charge kicks A
-* and AB up as SENI rises. They still restore A and AB within the cycle.
+* Minimum width, because their gates load SENI and their channel charge
+* kicks A and AB up as SENI rises: at 1 um the delay at ss_cold was
+* 0.13 ns longer. They still restore A and AB within the cycle.
 xra  A  SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrb  AB SENI VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xeq  A  SENI AB   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * outputs rest at VSS; only the falling side drives its output up
-* The NMOS at L = 0.15 puts less than half the gate area on A. The trip
-* point must stay below the common dip of A and AB in a read right after
-* a wake, about 0.8 V at ss_cold, or the losing output rises too.
+* The narrow NMOS raises the trip point, so OUT follows the falling node
+* sooner; it must stay below the common dip of A and AB in a read right
+* after a wake (0.89 V at ss_cold), or the losing output rises too. The
+* higher trip point lets the outputs' own mismatch into the offset. With
+* 1 um precharge devices, 2 um here gave a sigma at tt of 1.13 uA
+* against 1.33 uA, and 50 ps more delay at ss_cold. The losing output
+* peaks at 0.14 V in the latch bench at ss_cold.
 xoap OUT  A  VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xoan OUT  A  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xobp OUTB AB VVDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
