@@ -184,12 +184,14 @@ def measure_delays(path, vdd, numbers, listing=None, stages=None):
 
 
 def stage_times(path, vdd, read):
-    """SEN to SENI, latch node, output, D or DB and DOUT of one read, each at VDD/2, in ns.
+    """SEN to SENI, latch node, output and DOUT of one read, each at VDD/2, in ns.
 
     The latch stage ends where A or AB first falls, the output stage where
-    that node's own output rises, and the D stage where D or DB first
-    crosses. The last stage ends at the last DOUT crossing of the read, as
-    the delay does.
+    that node's own output rises, and the last stage at the last DOUT
+    crossing of the read, as the delay does, so the four add up to the
+    delay. The output latch writes D, DB and DOUT from the same stacks, so
+    OUT to the first crossing of D or DB is printed beside them as
+    out_to_d_ns and is not a stage of the sum.
     """
     waves = load(path, STAGE_COLUMNS)
     time, half = waves.time, vdd / 2
@@ -210,15 +212,17 @@ def stage_times(path, vdd, read):
     t_seni, _     = first(["seni"], "rise", t_sen, "the SENI stage")
     t_latch, node = first(["a", "ab"], "fall", t_seni, "the latch stage")
     t_out, _      = first([OUTPUT_OF[node]], "rise", t_latch, "the output stage")
-    t_d, _        = first(["d", "db"], "any", t_out, "the D stage")
+    t_d, _        = first(["d", "db"], "any", t_out, "the write of D")
     t_dout = last_crossing(time, waves["dout"], read, vdd)
-    if t_dout is None or t_dout < t_d:
-        raise WaveError(f"{waves.path}: DOUT does not cross {half:.3f} V after D or DB "
-                        f"({t_d * 1e9:.4f} ns) in read {read.index}")
+    if t_dout is None or t_dout < t_out:
+        raise WaveError(f"{waves.path}: DOUT does not cross {half:.3f} V after its output "
+                        f"({t_out * 1e9:.4f} ns) in read {read.index}")
 
-    ends = [t_sen, t_seni, t_latch, t_out, t_d, t_dout]
-    names = ["stage_seni_ns", "stage_latch_ns", "stage_out_ns", "stage_d_ns", "stage_dout_ns"]
-    return {name: (stop - start) * 1e9 for name, start, stop in zip(names, ends, ends[1:])}
+    ends = [t_sen, t_seni, t_latch, t_out, t_dout]
+    names = ["stage_seni_ns", "stage_latch_ns", "stage_out_ns", "stage_dout_ns"]
+    times = {name: (stop - start) * 1e9 for name, start, stop in zip(names, ends, ends[1:])}
+    times["out_to_d_ns"] = (t_d - t_out) * 1e9
+    return times
 
 
 def measure_change(base_path, loaded_path, vdd, numbers, listing=None):

@@ -305,8 +305,19 @@ def test_known_stage_times_in_both_polarities(tmp_path, expected, falling, first
     assert result["stage_seni_ns"] == pytest.approx(0.2, abs=1e-3)
     assert result["stage_latch_ns"] == pytest.approx(0.8, abs=1e-3)
     assert result["stage_out_ns"] == pytest.approx(0.2, abs=1e-3)
-    assert result["stage_d_ns"] == pytest.approx(0.1, abs=1e-3)
-    assert result["stage_dout_ns"] == pytest.approx(0.3, abs=1e-3)
+    assert result["out_to_d_ns"] == pytest.approx(0.1, abs=1e-3)
+    assert result["stage_dout_ns"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_dout_written_before_d_is_timed_from_the_output(tmp_path):
+    # The output latch writes DOUT and D in parallel, and here DOUT crosses first.
+    ends = (0.2, 1.0, 1.2, 1.5, 1.4)
+    delay, stages = stage_files(tmp_path, 1, ends=ends, falling="a", first="db")
+    code, stdout, stderr = run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+    assert code == 0, stderr
+    result = figures(stdout)
+    assert result["stage_dout_ns"] == pytest.approx(0.2, abs=1e-3)
+    assert result["out_to_d_ns"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_stage_times_add_up_to_the_delay(tmp_path):

@@ -8,12 +8,10 @@
 * Word 1 reads 1, right after waking, against the offset current of the
 * delay bench. As there, the current is drawn from the bit line that the
 * read leaves high, only while the word line is up, so the latch resolves
-* the cell current less 12.7 uA and an idle column is not loaded.
+* the cell current less 10 uA and an idle column is not loaded.
 .include $ROOT/benches/core/top.inc
-.include $ROOT/spice/bias.spice
-.include $ROOT/spice/clamp.spice
 bopp xdut.bl 0 i = {ioffset} * max(0, min(1, v(wl1) / {vdd}))
-.param ioffset = 12.7u
+.param ioffset = 10u
 
 .ic v(xdut.vvdd)={vdd} v(xdut.xlat.a)={vdd} v(xdut.xlat.ab)={vdd}
 .ic v(xdut.xout.d)=0 v(xdut.xout.db)={vdd}

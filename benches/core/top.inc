@@ -5,6 +5,8 @@
 .include $ROOT/spice/bitcell.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/column_select.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/clamp.spice
 .include $ROOT/spice/write_driver.spice
 .include $ROOT/spice/readpath.spice
 
