@@ -5,7 +5,9 @@
 .subckt clamp BL BLB RBL RBLB CL WE SLEEP VB VDDA VSS
 
 * clamp enable: awake, CL low and WE low
-xen1  EN1    SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XEN1 is the only off device between VDDA and VSS in sleep, so it is
+* long: at L = 0.15 um it leaked about 36 nA at ff_hot.
+xen1  EN1    SLEEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen2  EN2    CL    EN1  VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen3  EN     WE    EN2  VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen4  EN     SLEEP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
