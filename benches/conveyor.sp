@@ -38,6 +38,7 @@ save v(xdut.rbl) v(xdut.rblb) v(xdut.bl) v(xdut.blb) v(xdut.dl) v(xdut.dlb)
 + @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsel.xla1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsel.xlb1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsel.xlb1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsel.xpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsel.xpb.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xsel.xna.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xsel.xnb.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 10p 90n
 
 * read operating point, then the step either way
@@ -49,11 +50,13 @@ let rin = ((pos_rbl - pos_rblb) - (neg_rbl - neg_rblb)) / 2u
 echo "rin_ohm = $&rin"
 
 * cell current at the read point, before the step
-* Both loads carry the same current, so the two read pass devices differ
-* by what the cell sinks from BLB.
-meas tran pass_bl  find @m.xdut.xsel.xpa.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
-meas tran pass_blb find @m.xdut.xsel.xpb.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
-let cell = abs(pass_bl) - abs(pass_blb)
+* Both loads carry the same current, so the two read transmission gates
+* differ by what the cell sinks from BLB.
+meas tran pass_bl   find @m.xdut.xsel.xpa.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
+meas tran pass_blb  find @m.xdut.xsel.xpb.msky130_fd_pr__pfet_01v8_lvt[id] at=29n
+meas tran passn_bl  find @m.xdut.xsel.xna.msky130_fd_pr__nfet_01v8_lvt[id] at=29n
+meas tran passn_blb find @m.xdut.xsel.xnb.msky130_fd_pr__nfet_01v8_lvt[id] at=29n
+let cell = abs(pass_bl) + abs(passn_bl) - abs(pass_blb) - abs(passn_blb)
 let cell_ua = cell * 1e6
 let rin_cell = rin * cell * 1000
 echo "cell_ua = $&cell_ua"
