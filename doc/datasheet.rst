@@ -82,8 +82,16 @@ recovery; it does not wake the path.
 
 While the path is awake and CL and WE are low, a clamp holds BL and BLB
 at a reference level taken from a replica of the conveyor's stack, and
-the data lines sit at a preset level from a replica diode. In sleep the
-bit lines and RBL and RBLB rest at VDDA and the data lines at VDD.
+the data lines sit at a preset level from a replica diode. In the cycle
+after a write, and on waking, two recovery stacks with six times the
+clamp's current bring both bit lines back to that level; they are armed
+by WE or SLEEP and cleared by the next CL edge. In sleep the bit lines
+and RBL and RBLB rest at VDDA and the data lines at VDD.
+
+The bit lines reach the conveyor through low-Vt transmission gates on CL
+and CLB. Their PMOS conducts at the cold corners, where the bit lines sit
+near 1.2 V, and their NMOS at ff_hot, where they sit near 0.65 V; being
+narrow, they put little channel charge on the lines at the CL edge.
 
 The bit-line loads are biased from a replica of the cell's read stack
 whose access drain is held at the bit-line level, so the load current
@@ -95,6 +103,10 @@ The conveyor's sinks N1 and N2, its pair P1 and P2 and the latch's
 mirror copies carry matched kit poly resistors in their sources, which
 cut their share of the offset. P1 and P2 carry the same resistance as N1
 and N2, so the input resistance stays positive at balance.
+
+The output latch is written only through stacks enabled by SEN. The
+same stacks write D, DB and DOUT, so DOUT follows the latch's output
+with no driver stage, and an inverter from DB holds DOUT through sleep.
 
 4 Timing of a read from sleep
 =============================

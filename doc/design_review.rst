@@ -236,12 +236,10 @@ named in the README unless a row says otherwise.
        corner, which would bring it to 10 uA. The current follows the word line of the measured
        read, because an offset draws no current from an idle column.
      - ``delay`` at ss_cold; ``offset_mean`` and ``offset_sigma`` at every
-       corner (30 samples). Open: sigma reaches 2.02 uA at ss_cold, so the
-       bench applies the measured 12.7 uA, and the delay is 1.920 ns on
-       the extracted core; the mean meets its row. How the offset is
-       applied as a bench current moves the delay between 1.34 and
-       2.05 ns, or turns the read wrong (note on the offset applied in
-       the delay bench).
+       corner (30 samples). Met: with the transmission-gate pass devices
+       sigma is 1.26 to 1.57 uA and the largest mean plus six sigma is
+       9.8 uA (fs_cold), so the bench applies the 10 uA that the rows
+       allow, and the delay is 1.053 ns on the extracted core (DR-25).
    * - DR-14
      - The load current ran 1.37 to 2.71 times the cell current, because
        the replica's access drain sat at VB.
@@ -263,8 +261,10 @@ named in the README unless a row says otherwise.
      - major
      - N1, N2, P1, P2 and the mirror copies carry matched kit poly
        resistors (gm R about 1.4), budgeted pair by pair.
-     - ``offset_sigma`` at every corner; ``make sensitivity``. Open:
-       1.50 to 2.02 uA; the sense margin is 1.46.
+     - ``offset_sigma`` at every corner; ``make sensitivity``. Met at tt,
+       where the row is judged (1.41 uA); 1.51 to 1.57 uA at ss_cold,
+       sf_cold and fs_cold. Most of the former spread came from the read
+       pass devices' channel charge (note on the pass devices).
    * - DR-17
      - The applied-offset row ran at tt only.
      - minor
@@ -274,8 +274,9 @@ named in the README unless a row says otherwise.
      - DOUT dips below VSS and rises above VDD through the driver's
        gate-drain capacitance at SEN edges.
      - minor
-     - The DOUT driver keeps its slowed gate edge, and the read bench
-       judges DOUT only against moves of 10% of VDD the wrong way.
+     - The read bench judges DOUT only against moves of 10% of VDD the
+       wrong way. Since DR-25 the output latch writes DOUT from its own
+       SEN-enabled stacks, with no slowed driver.
      - ``function`` at every corner. Met, 32 of 32 reads at every corner.
    * - DR-19
      - A replica at the bit-line level needs a loop or an equivalent
@@ -309,3 +310,129 @@ named in the README unless a row says otherwise.
        header fault aimed at it.
      - ``vvdd_rise`` at ss_cold and sf_cold; the header fault in
        ``signoff/readpath.toml``. Met, and the fault is caught.
+
+5 Findings of the review of the drawn core and of revision 3
+=============================================================
+
+The drawn core and revision 3 of the plan were reviewed from the runs
+of the landed design. The findings below name the failing case, the fix
+taken and the row or run that covers it. Figures are ``signoff sim``
+runs on the extracted core of 2026-12-25 unless a row says otherwise;
+the README names the final run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covered by
+   * - DR-23
+     - The conveyor's input resistance at the read point is about
+       4.6 kohm, so BL - BLB is 85 to 98 mV in every read.
+     - blocker
+     - Project row on rin times the cell current (35 mV). Trials of P
+       wells on VDD, a 64 um pair and smaller P resistors did not reach
+       it without slowing the delay or latching at balance, and the
+       read's difference turned out to be set by the CL edge's transient
+       rather than by rin; the conveyor is unchanged (note on the
+       conveyor's read side).
+     - ``rin_cell_drop`` at every corner; ``bitline_difference``. Open:
+       81 mV at ss_cold, 190 mV at ff_hot; 86 to 127 mV in the reads.
+   * - DR-24
+     - A written bit line is not restored before the next read.
+     - major
+     - Recovery stacks in the clamp, armed by a write or by sleep and
+       cleared by the next CL edge, hold both lines at the clamp level
+       with six times its current (note on write recovery).
+     - ``read.bl_diff_write_mv`` at every corner. 88 mV at ss_cold (was
+       187 mV), the level of a read that follows a read; the row stays
+       open with DR-23.
+   * - DR-25
+     - 0.87 ns of the delay is fixed logic, and the latch needs 1.02 ns
+       at the applied offset.
+     - blocker
+     - The output latch writes DOUT from its own stacks, the SEN buffer
+       and latch pair were resized (note on the delay chain), the read
+       pass devices became transmission gates (note on the pass
+       devices), and the applied offset is the 10 uA that the offset
+       rows allow.
+     - ``delay`` at ss_cold: met, 1.053 ns (SENI 0.197, latch 0.584,
+       output 0.173, DOUT 0.099 ns); core rows ``latch_resolve`` (0.634 ns)
+       and ``latch_to_dout`` (0.323 ns) at ss_cold.
+   * - DR-26
+     - The column select alone spends 1.40 pJ a read.
+     - major
+     - The energy bench prints each block's share, from 0 V sources in a
+       generated copy of the top. The transmission gates cut the
+       control share from 0.32 to 0.10 pJ.
+     - ``energy`` at tt and its printed shares. Open: 2.876 pJ.
+   * - DR-27
+     - The three saturation rows were marked as tool faults.
+     - minor
+     - The margins bench reads each device's terminal voltages on its
+       nets and takes the saturation voltage from a twin kit device
+       driven by voltage-controlled sources.
+     - ``p1_saturation``, ``p2_saturation``, ``n1_saturation`` at every
+       corner on both netlists. P2 and N1 met; P1 open at ff_hot
+       (-44.7 mV).
+   * - DR-28
+     - The layout script holds a channel router and a placement search.
+     - minor
+     - Not done here: the redraw with hand-placed tracks is the next
+       piece of work.
+     - Open; the script is unchanged apart from the cells' new sizes.
+   * - DR-29
+     - The first read after waking is judged at a wait that only DOUT
+       chose.
+     - minor
+     - The read bench prints the first read of the run, which follows
+       waking, as its own figure. The operating wait per corner is not
+       set yet, because the bit-line row misses at every wait.
+     - ``read.bl_diff_first_mv``. Open: 117 mV at ss_cold.
+   * - DR-30
+     - The sleep current rose from 0.76 to 40 nA, almost all on VDDA.
+     - minor
+     - The clamp enable's sleep-gated PMOS, the only off device in its
+       path, is drawn at L = 0.5 um. The sleep bench prints the VDDA
+       share.
+     - ``sleep_current`` at ff_hot: 4.7 nA, 2.7 nA of it from VDDA.
+   * - DR-31
+     - The conveyor's PMOS pair leaves saturation at ff_hot.
+     - blocker
+     - Wells on VDD fix it (+117 mV) but cost 0.11 ns of delay and 46 mV
+       of cold headroom, and were not taken (note on the conveyor's read
+       side).
+     - ``p1_saturation``. Open at ff_hot.
+   * - DR-32
+     - A load ratio near 2.0 breaks the cold headroom.
+     - blocker
+     - The ratio stays near 1.3.
+     - ``load_to_cell`` and ``load_saturation`` at every corner. Met.
+   * - DR-33
+     - A load ratio near 2.0 breaks the column select's energy.
+     - blocker
+     - The ratio stays near 1.3. A low-power bias keeper cut the bias
+       share from 0.42 to 0.07 pJ but broke VB's settling after waking
+       and was not taken (note on the bias keeper).
+     - ``energy`` and its shares. Open.
+   * - DR-34
+     - The current latch's energy line was below what its devices cost.
+     - major
+     - The resized latch spends 0.92 pJ (0.33 on VDD, 0.59 through the
+       header) against its 0.70 pJ line; its SEN buffer and pair grew
+       for the delay.
+     - ``energy`` shares. Open.
+   * - DR-35
+     - The wake bias was judged at the first CL edge only.
+     - major
+     - The recovery stacks, armed in sleep, restore the bit lines on
+       waking; the bias itself is unchanged, and its assist still ends
+       at the first CL edge, because the sequencer gives no signal one
+       edge before CL.
+     - ``bias_settled_at_wake``, now over the whole first read
+       (``wake.vb_read_mv``), and ``replica_start`` at ss_cold and
+       sf_cold. Open: 31.4 and 26.1 mV against 4 mV (2.6 and 4.8 mV at
+       the CL edge itself); 11.6 and 14.5 mV 2.5 ns after SLEEP falls.

@@ -262,11 +262,35 @@ def bias_at_first_cl(waves, t_wake, vdd):
     return sample(waves.time, waves["vb"], t_cl)
 
 
+def bias_in_first_read(waves, t_wake, settled, t_settled, vdd):
+    """Largest |VB - VB settled| from the first CL edge until SEN falls, in volts.
+
+    Each run is taken from its own first CL edge (10% of VDD), so the kick
+    that every CL edge gives VB in a settled read cancels, and what is left
+    is the bias still settling from the wake.
+    """
+    t_cl = first_crossing(waves.time, waves["cl"], 0.1 * vdd, "rise", after=t_wake)
+    t_ref = first_crossing(settled.time, settled["cl"], 0.1 * vdd, "rise", after=t_settled)
+    if t_cl is None or t_ref is None:
+        raise WaveError(f"{waves.path}: CL never rises after SLEEP falls")
+    t_off = first_crossing(waves.time, waves["sen"], vdd / 2, "fall", after=t_cl)
+    if t_off is None:
+        raise WaveError(f"{waves.path}: SEN never falls after the first CL edge")
+    inside = waves.time[(waves.time > t_cl) & (waves.time < t_off)]
+    offsets = np.concatenate(([0.0], inside - t_cl, [t_off - t_cl]))
+    here = np.interp(t_cl + offsets, waves.time, waves["vb"])
+    there = np.interp(t_ref + offsets, settled.time, settled["vb"])
+    if t_ref + offsets[-1] > settled.time[-1]:
+        raise WaveError(f"{settled.path}: ends before the first read of the settled wait does")
+    return float(np.abs(here - there).max())
+
+
 def measure_wake(paths, waits, vdd, listing=None):
     """Figures of the wake bench over one file per wait.
 
     The longest wait is the settled reference of VB: vb_step_mv compares
-    VB at the first CL edge of the smallest passing wait with it.
+    VB at the first CL edge of the smallest passing wait with it, and
+    vb_read_mv the whole first read, from that edge until SEN falls.
     """
     if len(paths) != len(waits):
         raise WaveError(f"{len(paths)} files for {len(waits)} waits")
@@ -295,7 +319,8 @@ def measure_wake(paths, waits, vdd, listing=None):
             "sleep_to_dout_ns": (crossing - t_wake) * 1e9,
             "vvdd_at_wake_mv":  largest(run[2] for run in runs) * 1e3,
             "vvdd_rise_ns":     largest(rail_rise(run[0], run[1], vdd) for run in runs) * 1e9,
-            "vb_step_mv":       vb_step * 1e3}
+            "vb_step_mv":       vb_step * 1e3,
+            "vb_read_mv":       bias_in_first_read(waves, t_wake, settled[0], settled[1], vdd) * 1e3}
 
 
 # --------------------------------------------------------------

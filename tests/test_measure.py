@@ -489,11 +489,12 @@ def test_inverted_dout_is_wrong(tmp_path):
 # Wake
 # --------------------------------------------------------------
 
-def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0, vvdd_full=8.0, vb_at_cl=0.4):
+def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0, vvdd_full=8.0, vb_at_cl=0.4, vb_dip=0.0):
     """SLEEP falls at 5 ns, SEN rises at 9 ns, DOUT moves from 0 to the expected 1 or stays.
 
     VVDD ramps from vvdd_at_wake at 5 ns to VDD at vvdd_full ns. VB rises
-    from 0 V at 5 ns and is vb_at_cl where CL starts to rise, then holds.
+    from 0 V at 5 ns and is vb_at_cl where CL starts to rise, then holds but
+    for a dip of vb_dip at 8 ns, inside the first read.
     """
     names = measure.WAKE_COLUMNS
     cross = 5 + wake_to_cross
@@ -503,7 +504,8 @@ def wake_file(path, correct, vvdd_at_wake, wake_to_cross=6.0, vvdd_full=8.0, vb_
                "exp":   [(0, VDD)],
                "dout":  [(0, 0)] + ([(cross - 0.2, 0), (cross + 0.2, VDD)] if correct else []),
                "vvdd":  [(0, 0), (5, vvdd_at_wake), (vvdd_full, VDD)],
-               "vb":    [(0, 0), (5, 0), (6 - 0.025 + 0.1 * 0.05, vb_at_cl), (20, vb_at_cl)]}
+               "vb":    [(0, 0), (5, 0), (6 - 0.025 + 0.1 * 0.05, vb_at_cl), (7.5, vb_at_cl),
+                         (8, vb_at_cl - vb_dip), (8.5, vb_at_cl), (20, vb_at_cl)]}
     return write(path, names, signals, 20)
 
 
@@ -556,6 +558,23 @@ def test_wake_bias_step_is_against_the_longest_wait(tmp_path, order):
     result = wake_in_order(paths, waits, order)
     assert result["wait_cycles"] == 0
     assert result["vb_step_mv"] == pytest.approx(15.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_wake_bias_over_the_first_read_is_against_the_settled_read(tmp_path, order):
+    # A dip that both runs share is the CL edge's own kick and cancels.
+    paths = [wake_file(tmp_path / "wait0.txt", correct=True, vvdd_at_wake=0.0, vb_at_cl=0.380, vb_dip=0.013),
+             wake_file(tmp_path / "wait7.txt", correct=True, vvdd_at_wake=0.0, vb_at_cl=0.395, vb_dip=0.003)]
+    result = wake_in_order(paths, [0, 7], order)
+    assert result["vb_step_mv"] == pytest.approx(15.0, abs=0.05)
+    assert result["vb_read_mv"] == pytest.approx(25.0, abs=0.1)
+
+
+def test_wake_bias_with_a_shared_kick_is_the_step(tmp_path):
+    paths = [wake_file(tmp_path / "wait0.txt", correct=True, vvdd_at_wake=0.0, vb_at_cl=0.380, vb_dip=0.02),
+             wake_file(tmp_path / "wait7.txt", correct=True, vvdd_at_wake=0.0, vb_at_cl=0.395, vb_dip=0.02)]
+    result = measure.measure_wake(paths, [0, 7], VDD)
+    assert result["vb_read_mv"] == pytest.approx(15.0, abs=0.1)
 
 
 def test_wake_rail_that_never_rises_fails(tmp_path):
