@@ -16,17 +16,17 @@
 * instance's (xdut.xcv.sp1). A misspelt net becomes a new floating node,
 * and the operating point then fails.
 
-* P1: drain DL, gate DLB, source and well SP1
+* P1: drain DL, gate DLB, source SP1, well VDD
 ep1d tp1d 0 xdut.dl      0 1
 ep1g tp1g 0 xdut.dlb     0 1
 ep1s tp1s 0 xdut.xcv.sp1 0 1
-ep1b tp1b 0 xdut.xcv.sp1 0 1
+ep1b tp1b 0 vdd          0 1
 
-* P2: drain DLB, gate DL, source and well SP2
+* P2: drain DLB, gate DL, source SP2, well VDD
 ep2d tp2d 0 xdut.dlb     0 1
 ep2g tp2g 0 xdut.dl      0 1
 ep2s tp2s 0 xdut.xcv.sp2 0 1
-ep2b tp2b 0 xdut.xcv.sp2 0 1
+ep2b tp2b 0 vdd          0 1
 
 * N1: drain and gate DL, source SN1, body VSS
 en1d tn1d 0 xdut.dl      0 1

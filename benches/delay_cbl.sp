@@ -29,8 +29,8 @@ xblb xcbl.blb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * the one timed; the measured mean now changes sign between corners.
 * ioffset is the worst-case offset that the rows offset_mean and
 * offset_sigma allow, 1 + 6 x 1.5 = 10 uA. It lies above the largest
-* measured mean plus six sigma of the extracted core, 9.8 uA at fs_cold
-* (mean 0.35 uA, sigma 1.57 uA, 30 samples, signoff sim 2026-12-25).
+* measured mean plus six sigma of the extracted core, 7.7 uA at fs_cold
+* (mean 0.14 uA, sigma 1.26 uA, 30 samples, signoff sim 2026-12-25).
 * An offset draws no current from an idle column, so ioffset follows
 * WL0 and does not load the clamp. ileak is
 * the leakage of fifteen cells at ff_hot (cell bench, 0.05 nA), rounded

@@ -907,9 +907,7 @@ def conveyor(plan=None, reserve=None, shift=0.0):
         n_height=size["sink_w"], p_height=size["pair_w"], n_reach=reach(), p_reach=reach())
     channel_p = dict(tracks["mid"], **tracks["upper"])
     rail_n, rail_p = tracks["low"]["VSS"], tracks["high"]["VDD"]
-    supply = dict(tracks["high"], SP1=rail_p, SP2=rail_p)
-    for net in ("SP1", "SP2"):
-        sheet.rails.add((net, snap(rail_p)))
+    supply = dict(tracks["high"])
 
     # diode sinks in common centroid, dummies apart, feet and preset
     # Drains of the sinks and of P1 and P2 cross to the gate channel. A data line
@@ -940,9 +938,9 @@ def conveyor(plan=None, reserve=None, shift=0.0):
         return (size["pair_w"], [(gate, L)] * fingers, nets, True, well)
 
     fingers = size["pair_fingers"]
-    groups = [pair("SP1", "DL", "DLB", fingers, "SP1:left"),
-              pair("SP2", "DLB", "DL", 2 * fingers, "SP2"),
-              pair("SP1", "DL", "DLB", fingers, "SP1:right"),
+    groups = [pair("SP1", "DL", "DLB", fingers, "VDD"),
+              pair("SP2", "DLB", "DL", 2 * fingers, "VDD"),
+              pair("SP1", "DL", "DLB", fingers, "VDD"),
               (0.5, [("SLB", 0.25)] * 2, ["DL", "VDD", "DLB"], False, "VDD"),
               (1.0, [("SLEEP", 0.25), ("SLEEP", 0.25), ("VB", 0.5)], ["SLB", "VDD", None, "VPRE"], False, "VDD"),
               (2.0, [("CL", 0.25), ("SLEEP", 0.25)], ["VDD", None, "PE"], False, "VDD")]
@@ -952,9 +950,7 @@ def conveyor(plan=None, reserve=None, shift=0.0):
     # rails
     sheet.rail("VSS", rail_low, 0, width, "ptap")
     sheet.rail("VSS", rail_n, 0, width, "ptap")
-    for (x0, x1), net, well in zip(spans[:3], ["SP1", "SP2", "SP1"], ["SP1:left", "SP2", "SP1:right"]):
-        sheet.rail(net, rail_p, x0, x1, "ntap", well)
-    sheet.rail("VDD", rail_p, spans[3][0], spans[-1][1], "ntap")
+    sheet.rail("VDD", rail_p, spans[0][0], spans[-1][1], "ntap")
 
     # source resistors, N1 and N2 outermost, dummies at both ends
     centre = snap(width / 2)
@@ -973,16 +969,6 @@ def conveyor(plan=None, reserve=None, shift=0.0):
         sheet.use(net, x, band[net])
         sheet.link(net, x)
 
-    # each well's rail down to its source track, clear of the columns from the heads
-    for (x0, x1), net in zip(spans[:3], ["SP1", "SP2", "SP1"]):
-        if any(x0 + 0.2 <= x <= x1 - 0.2 for name, x, _ in columns if name == net):
-            continue
-        places = [snap(x0 + 0.2 + step * 0.05) for step in range(int((x1 - x0 - 0.4) / 0.05) + 1)]
-        x = min((place for place in places if all(abs(place - other) >= 0.55 for _, other, _ in columns)),
-                key=lambda place: abs(place - (x0 + x1) / 2))
-        sheet.use(net, x, tracks["high"][net])
-        sheet.link(net, x)
-
     sheet.link("DL")
     sheet.link("DLB")
     for net in ("DL", "DLB", "CL", "SLEEP", "VB"):
@@ -991,7 +977,7 @@ def conveyor(plan=None, reserve=None, shift=0.0):
         sheet.cell.add(gdstk.Label(net, (snap(hx), snap(hy)), layer=LABEL[MET1][0], texttype=LABEL[MET1][1]))
     sheet.label("VDD", rail_p, spans[3][0] + 0.3)
     sheet.label("VSS", rail_n)
-    sheet.finish(wells={"VDD", "SP1", "SP2"})
+    sheet.finish(wells={"VDD"})
     return sheet
 
 

@@ -15,10 +15,12 @@ xsln  SLEEPB SLEEP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0
 * cascode bias G for the replica cell
 * A quarter load unit into an undegenerated diode stack. Y lies about
 * 250 mV under the bit-line level of a read at ss_cold and no longer
-* sets the clamp. At 1.62 V, G sits within 20 mV of VDDA.
+* sets the clamp. At 1.62 V, G sits within 20 mV of VDDA. XRY has its
+* well on VDDA as P1 has, or the replica's drain would sit below the
+* bit lines and the ratio would fall to 1.16 at ff_hot.
 xrs   G    VB   VDDA VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xrg   G    G    Y    VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xry   YD   YD   Y    Y    sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58
+xry   YD   YD   Y    VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58
 xrn   YD   YD   YF   VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
 xrf   YF   SLEEPB VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 

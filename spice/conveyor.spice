@@ -4,13 +4,14 @@
 
 .subckt conveyor RBL RBLB DL DLB CL SLEEP VB VDD VSS
 
-* cross-coupled pair, wells on own sources
-* gm of P1 kept below gm of N1, so the input resistance stays positive,
-* and the well on the source removes 30 mV of body effect from the stack.
-* At 32 um the higher V_SG keeps P1 in saturation at ff_hot, where the
-* read side's current difference crosses the source resistors.
-xp1  DL  DLB SP1  SP1  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xp2  DLB DL  SP2  SP2  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* cross-coupled pair, wells on VDD
+* gm of P1 kept below gm of N1, so the input resistance stays positive.
+* The wells sit on VDD, not on the sources: the body effect adds about
+* 0.1 V of V_SG, which keeps P1 in saturation at ff_hot (+141 mV, it was
+* -45 mV with the wells on the sources) and takes the wells' capacitance
+* off the read lines. It costs about 60 mV of load headroom at sf_cold.
+xp1  DL  DLB SP1  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xp2  DLB DL  SP2  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * source degeneration of P1 and P2
 * Equal to that of N1 and N2: the input resistance is about
