@@ -19,8 +19,8 @@ A budget that does not close says so in its last column.
 ===========================
 
 The read current path is VDDA, bit-line load, load switch, read pass
-device, P1 (well on its source), N1 and its foot. The gm/ID tables give
-the gate voltages at gm/ID = 20, and the conveyor bench of the reference
+device, P1 (well on its source in that run, on VDD since), N1 and its
+foot. The gm/ID tables give the gate voltages at gm/ID = 20, and the conveyor bench of the reference
 run gives the bit-line level and each device's margin to saturation at
 the read operating point.
 
@@ -574,3 +574,103 @@ runs for the whole 10 ns, about 0.25 pJ; the rest, about 0.4 pJ, is the
 swing of the pass-device gates and the recharge of the bit lines. On VDD
 the current latch with its doubled mirror copies and the SEN buffer take
 most of the 1.04 pJ.
+
+6 Delay by stage
+================
+
+The delay bench prints its stage times beside the delay. The figures
+below are the read of 0 at ss_cold with 10 uA applied, on the extracted
+core, from the final run of ``.ci/run`` on a clean clone (2026-12-25,
+commit 4fed8d3), against the plan's budgets. The output latch now
+writes D, DB and DOUT from the same stacks, so its stage runs from OUT
+to DOUT; OUT to the first crossing of D or DB took 0.144 ns in the same
+read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - budget
+     - figure
+   * - SEN to SENI
+     - 0.15 ns
+     - 0.197 ns
+   * - SENI to the falling latch node
+     - 0.75 ns
+     - 0.618 ns
+   * - latch node to OUT
+     - 0.35 ns (with the next stage)
+     - 0.174 ns
+   * - OUT to DOUT
+     -
+     - 0.101 ns
+   * - margin
+     - 0.25 ns
+     - 0.411 ns
+   * - SEN to DOUT
+     - 1.50 ns
+     - 1.089 ns
+
+Only the SEN buffer misses its line, by 47 ps, which the latch and the
+output path more than return. The core's own rows on the latch
+(``latch_resolve``, 0.624 ns at ss_cold against 0.75 ns) and on the path
+from the latch node to DOUT (``latch_to_dout``, 0.320 ns against
+0.35 ns) come from the same run.
+
+7 Energy by block
+=================
+
+The energy bench splits a read at tt into the blocks' shares through
+0 V sources in a copy of the top (``benches/readpath_metered.spice``,
+typed out by ``scripts/metered_top.py``), and takes the loads' share from
+their own device currents. The figures below come from the final run of
+``.ci/run`` named in section 6, against the plan's budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - budget
+     - figure
+   * - column select: loads and their switches
+     - 0.50 pJ
+     - 0.591 pJ
+   * - bias (replica and wake boost)
+     - 0.05 pJ
+     - 0.435 pJ
+   * - column select: control (CLB driver, gates, sleep pull-ups)
+     - 0.10 pJ
+     - 0.113 pJ
+   * - clamp with its enable and the recovery stacks
+     - 0.08 pJ
+     - 0.227 pJ
+   * - conveyor
+     - 0.05 pJ
+     - 0.095 pJ
+   * - current latch, on VDD and through the header
+     - 0.70 pJ
+     - 0.914 pJ (0.325 and 0.590)
+   * - output latch
+     - 0.12 pJ
+     - 0.199 pJ
+   * - input pins
+     - 0.28 pJ
+     - 0.358 pJ
+   * - column, header and write driver
+     -
+     - under 0.001 pJ
+   * - energy a read
+     - 1.88 pJ (limit 2.0 pJ)
+     - 2.933 pJ
+
+The shares add up to 2.932 pJ; the rest is the bench's own DOUT load on
+VDD. Every block but the control is over its line. The bias keeper of
+the note on the bias keeper took the bias to 0.07 pJ but broke the
+settling of VB after waking and was not adopted. The clamp's share is
+mostly the swing of its enable and its switch gates, which it pays in
+every read; narrowing the switches saved 0.03 pJ but left the first read
+after a write 14 mV worse and was not kept. The energy row stays open.
+
+In sleep the read path draws 4.7 nA at ff_hot in the same run, 2.7 nA of
+it from VDDA, against the plan's 40 nA total and 5 nA for the column
+select and conveyor.

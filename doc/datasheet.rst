@@ -11,7 +11,7 @@ episense_readpath column read path
 
 The read path senses one column of sixteen 6T cells in current mode. A
 selected cell sinks about 20 uA from one bit line (model bench at tt,
-20.2 uA, final CI run of 2026-12-25). Replica-biased PMOS
+21.1 uA, final CI run of 2026-12-25). Replica-biased PMOS
 loads feed both bit lines while CL is high, and a cross-coupled PMOS
 conveyor holds them at one voltage, so the bit lines barely swing. The
 conveyor's diode-connected sinks turn the branch currents into the data

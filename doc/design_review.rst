@@ -27,8 +27,9 @@ the bench or run that covers it. Figures are from schematic runs of
      - Conveyor stack did not fit in 1.62 V at ss_cold, and P1's body
        effect was left out.
      - blocker
-     - P1 and P2 have their wells on their own sources; N1 and N2 run
-       near weak inversion; the loads are current sources.
+     - P1 and P2 had their wells on their own sources (on VDD since
+       DR-31); N1 and N2 run near weak inversion; the loads are current
+       sources.
      - conveyor bench prints the margin to saturation of P1, P2, N1, N2
        and both loads (project rows ``p1_saturation``, ``p2_saturation``,
        ``n1_saturation``, ``load_saturation``); the read and delay benches
@@ -237,9 +238,10 @@ named in the README unless a row says otherwise.
        read, because an offset draws no current from an idle column.
      - ``delay`` at ss_cold; ``offset_mean`` and ``offset_sigma`` at every
        corner (30 samples). Met: with the transmission-gate pass devices
-       sigma is 1.26 to 1.57 uA and the largest mean plus six sigma is
-       9.8 uA (fs_cold), so the bench applies the 10 uA that the rows
-       allow, and the delay is 1.053 ns on the extracted core (DR-25).
+       and the P wells on VDD sigma is 1.07 to 1.26 uA and the largest
+       mean plus six sigma is 7.7 uA (fs_cold), so the bench applies the
+       10 uA that the rows allow, and the delay is 1.089 ns on the
+       extracted core (DR-25).
    * - DR-14
      - The load current ran 1.37 to 2.71 times the cell current, because
        the replica's access drain sat at VB.
@@ -247,24 +249,23 @@ named in the README unless a row says otherwise.
      - The replica cell draws from a low-Vt PMOS diode through a cascode
        held at the bit-line level of a conveyor-stack reference, and is
        mirrored into the VB diode.
-     - ``load_to_cell`` (1.2 to 1.5) at every corner. Met, 1.22 to 1.38.
+     - ``load_to_cell`` (1.2 to 1.5) at every corner. Met, 1.20 to 1.37.
    * - DR-15
      - The bit lines swung 0.5 V in common mode at every CL edge.
      - major
      - A clamp holds BL and BLB at a reference level while the path is
        awake and CL and WE are low. RBL and RBLB rest at VDDA in sleep.
-     - ``bitline_difference`` at every corner. Open: the common-mode step
-       is gone, but the degenerated conveyor's input resistance leaves
-       119 to 187 mV at SEN.
+     - ``bitline_difference`` at every corner. Open: 79 to 101 mV, set by
+       the transient at the CL edge (DR-23).
    * - DR-16
      - The offset shares ran in weak inversion and settled too slowly.
      - major
      - N1, N2, P1, P2 and the mirror copies carry matched kit poly
        resistors (gm R about 1.4), budgeted pair by pair.
      - ``offset_sigma`` at every corner; ``make sensitivity``. Met at tt,
-       where the row is judged (1.41 uA); 1.51 to 1.57 uA at ss_cold,
-       sf_cold and fs_cold. Most of the former spread came from the read
-       pass devices' channel charge (note on the pass devices).
+       where the row is judged (1.16 uA), and 1.07 to 1.26 uA at the
+       other corners. Most of the former spread came from the read pass
+       devices' channel charge (note on the pass devices).
    * - DR-17
      - The applied-offset row ran at tt only.
      - minor
@@ -287,8 +288,9 @@ named in the README unless a row says otherwise.
        edge, and two off devices or one off plain-Vt device in every
        sleep path.
      - ``replica_start`` and ``bias_settled_at_wake`` at ss_cold and
-       sf_cold; ``load_to_cell``; ``sleep_current``. Open: VB is 12 to
-       18 mV off at the first CL edge against 4 mV; sleep and ratio met.
+       sf_cold; ``load_to_cell``; ``sleep_current``. Open: VB is 11 to
+       14 mV off 2.5 ns after waking against 4 mV (DR-35); sleep and
+       ratio met.
    * - DR-20
      - Degeneration of N1 and N2 alone would make the conveyor latch at
        balance, unseen by the row at the read point.
@@ -301,8 +303,8 @@ named in the README unless a row says otherwise.
      - major
      - The energy bench counts the charge that the drivers push into CL,
        SEN, SLEEP, WE, DIN and the word lines through 0 V sense sources.
-     - ``energy`` at tt (``pins_share_pj``). Counted (0.26 pJ); the row
-       is open at 2.90 pJ.
+     - ``energy`` at tt (``pins_pj``). Counted (0.36 pJ); the row is
+       open at 2.93 pJ.
    * - DR-22
      - A header at a fifth of its width would still pass the wake row.
      - minor
@@ -333,23 +335,22 @@ the README names the final run.
      - The conveyor's input resistance at the read point is about
        4.6 kohm, so BL - BLB is 85 to 98 mV in every read.
      - blocker
-     - Project row on rin times the cell current (35 mV). Trials of P
-       wells on VDD, a 64 um pair and smaller P resistors did not reach
-       it without slowing the delay or latching at balance, and the
-       read's difference turned out to be set by the CL edge's transient
-       rather than by rin; the conveyor is unchanged (note on the
-       conveyor's read side).
+     - Project row on rin times the cell current (35 mV). The P wells
+       went to VDD (DR-31); a 64 um pair and smaller P resistors did not
+       reach the row without slowing the delay or latching at balance,
+       and the read's difference turned out to be set by the CL edge's
+       transient rather than by rin (note on the conveyor's read side).
      - ``rin_cell_drop`` at every corner; ``bitline_difference``. Open:
-       81 mV at ss_cold, 190 mV at ff_hot; 86 to 127 mV in the reads.
+       72 to 97 mV; 79 to 101 mV in the reads.
    * - DR-24
      - A written bit line is not restored before the next read.
      - major
      - Recovery stacks in the clamp, armed by a write or by sleep and
        cleared by the next CL edge, hold both lines at the clamp level
        with six times its current (note on write recovery).
-     - ``read.bl_diff_write_mv`` at every corner. 88 mV at ss_cold (was
-       187 mV), the level of a read that follows a read; the row stays
-       open with DR-23.
+     - ``read.bl_diff_write_mv`` at every corner. 78 to 98 mV (was 187 mV
+       at ss_cold), the level of a read that follows a read; the row
+       stays open with DR-23.
    * - DR-25
      - 0.87 ns of the delay is fixed logic, and the latch needs 1.02 ns
        at the applied offset.
@@ -359,16 +360,16 @@ the README names the final run.
        pass devices became transmission gates (note on the pass
        devices), and the applied offset is the 10 uA that the offset
        rows allow.
-     - ``delay`` at ss_cold: met, 1.053 ns (SENI 0.197, latch 0.584,
-       output 0.173, DOUT 0.099 ns); core rows ``latch_resolve`` (0.634 ns)
-       and ``latch_to_dout`` (0.323 ns) at ss_cold.
+     - ``delay`` at ss_cold: met, 1.089 ns (SENI 0.197, latch 0.618,
+       output 0.174, DOUT 0.101 ns); core rows ``latch_resolve``
+       (0.624 ns) and ``latch_to_dout`` (0.320 ns) at ss_cold, met.
    * - DR-26
      - The column select alone spends 1.40 pJ a read.
      - major
      - The energy bench prints each block's share, from 0 V sources in a
        generated copy of the top. The transmission gates cut the
        control share from 0.32 to 0.10 pJ.
-     - ``energy`` at tt and its printed shares. Open: 2.876 pJ.
+     - ``energy`` at tt and its printed shares. Open: 2.933 pJ.
    * - DR-27
      - The three saturation rows were marked as tool faults.
      - minor
@@ -376,8 +377,7 @@ the README names the final run.
        nets and takes the saturation voltage from a twin kit device
        driven by voltage-controlled sources.
      - ``p1_saturation``, ``p2_saturation``, ``n1_saturation`` at every
-       corner on both netlists. P2 and N1 met; P1 open at ff_hot
-       (-44.7 mV).
+       corner on both netlists. Met, P1 +141 mV at ff_hot (DR-31).
    * - DR-28
      - The layout script holds a channel router and a placement search.
      - minor
@@ -391,21 +391,24 @@ the README names the final run.
      - The read bench prints the first read of the run, which follows
        waking, as its own figure. The operating wait per corner is not
        set yet, because the bit-line row misses at every wait.
-     - ``read.bl_diff_first_mv``. Open: 117 mV at ss_cold.
+     - ``read.bl_diff_first_mv``. Open: 79 to 101 mV; every corner
+       reads at a wait of 0.
    * - DR-30
      - The sleep current rose from 0.76 to 40 nA, almost all on VDDA.
      - minor
      - The clamp enable's sleep-gated PMOS, the only off device in its
        path, is drawn at L = 0.5 um. The sleep bench prints the VDDA
        share.
-     - ``sleep_current`` at ff_hot: 4.7 nA, 2.7 nA of it from VDDA.
+     - ``sleep_current`` at ff_hot: met, 4.7 nA, 2.7 nA of it from
+       VDDA.
    * - DR-31
      - The conveyor's PMOS pair leaves saturation at ff_hot.
      - blocker
-     - Wells on VDD fix it (+117 mV) but cost 0.11 ns of delay and 46 mV
-       of cold headroom, and were not taken (note on the conveyor's read
-       side).
-     - ``p1_saturation``. Open at ff_hot.
+     - P1 and P2 have their wells on VDD, and so has the PMOS diode of
+       the replica's level reference that stands for P1, so the ratio
+       still tracks (note on the conveyor's read side).
+     - ``p1_saturation`` and ``load_saturation`` at every corner. Met:
+       P1 +141 mV at ff_hot, loads +143 mV at sf_cold.
    * - DR-32
      - A load ratio near 2.0 breaks the cold headroom.
      - blocker
@@ -421,7 +424,7 @@ the README names the final run.
    * - DR-34
      - The current latch's energy line was below what its devices cost.
      - major
-     - The resized latch spends 0.92 pJ (0.33 on VDD, 0.59 through the
+     - The resized latch spends 0.91 pJ (0.33 on VDD, 0.59 through the
        header) against its 0.70 pJ line; its SEN buffer and pair grew
        for the delay.
      - ``energy`` shares. Open.
@@ -434,5 +437,5 @@ the README names the final run.
        edge before CL.
      - ``bias_settled_at_wake``, now over the whole first read
        (``wake.vb_read_mv``), and ``replica_start`` at ss_cold and
-       sf_cold. Open: 31.4 and 26.1 mV against 4 mV (2.6 and 4.8 mV at
-       the CL edge itself); 11.6 and 14.5 mV 2.5 ns after SLEEP falls.
+       sf_cold. Open: 31.0 and 25.6 mV against 4 mV (4.0 and 3.8 mV at
+       the CL edge itself); 10.7 and 13.9 mV 2.5 ns after SLEEP falls.

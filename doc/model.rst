@@ -170,9 +170,12 @@ run (``benches/model/wake.sp``) starts from the collapsed sleep state,
 averages the read-path current over 5 to 10 ns as the sleep bench takes
 it, then lowers SLEEP and times VVDD to 95% of VDD.
 
-The fitted parameters at the five corners are given below, from
-``signoff sim signoff/readpath.toml model --corner CORNER`` of 2026-12-25.
-The model's defaults are the tt column.
+The fitted parameters at the five corners are given below, from the
+model bench of the final run of ``.ci/run`` on a clean clone
+(2026-12-25, commit 4fed8d3). The model's defaults in
+``model/readpath_model.sv`` are an earlier tt fit, taken before the pass
+devices and the delay chain changed; every bench that judges the model
+sets the parameters of its own corner.
 
 .. list-table::
    :header-rows: 1
@@ -185,81 +188,81 @@ The model's defaults are the tt column.
      - fs_cold
      - unit
    * - T0_NS
-     - 0.866
-     - 1.296
-     - 0.896
-     - 1.087
-     - 0.893
+     - 0.584
+     - 0.873
+     - 0.537
+     - 0.729
+     - 0.637
      - ns
    * - TAU_NS
-     - 0.0848
-     - 0.160
-     - 0.100
-     - 0.0778
-     - 0.252
+     - 0.0864
+     - 0.0981
+     - 0.1042
+     - 0.0781
+     - 0.0960
      - ns
    * - I_OS_UA
-     - 0.31
-     - 0.23
-     - 0.53
-     - -0.74
-     - 0.46
+     - 1.26
+     - 1.67
+     - 0.81
+     - 1.87
+     - 1.22
      - uA
    * - Q_FC
-     - 6.70
-     - 10.95
-     - 10.27
-     - 9.70
-     - 10.81
+     - 3.53
+     - 4.96
+     - 4.31
+     - 5.28
+     - 3.32
      - fC
    * - I_LOAD_UA
-     - 30.17
-     - 25.42
-     - 27.29
-     - 30.74
-     - 28.21
+     - 28.60
+     - 23.26
+     - 28.91
+     - 27.89
+     - 25.64
      - uA
    * - I_CELL_UA
-     - 20.16
-     - 17.54
-     - 18.93
-     - 22.94
-     - 18.79
+     - 21.10
+     - 17.78
+     - 22.19
+     - 23.24
+     - 19.06
      - uA
    * - I_PUSH_UA
-     - 0.28
+     - 0.01
      - 0.00
-     - 5.51
+     - 2.95
      - 0.00
      - 0.00
      - uA
    * - I_FULL_UA
-     - 20.44
-     - 17.54
-     - 24.43
-     - 22.94
-     - 18.79
+     - 21.11
+     - 17.78
+     - 25.13
+     - 23.24
+     - 19.06
      - uA
    * - worst fit error
-     - 0.98
-     - 1.16
-     - 1.14
-     - 1.60
-     - 3.85
+     - 2.08
+     - 2.75
+     - 1.30
+     - 3.21
+     - 2.54
      - %
    * - T_RAIL_NS
-     - 0.945
-     - 1.287
-     - 0.784
-     - 1.255
-     - 1.096
+     - 0.950
+     - 1.267
+     - 0.791
+     - 1.235
+     - 1.095
      - ns
    * - I_SLEEP_NA
-     - 0.46
-     - 0.23
-     - 40.17
-     - 0.23
-     - 0.24
+     - 0.35
+     - 0.26
+     - 4.74
+     - 0.26
+     - 0.27
      - nA
 
 4 Agreement
@@ -275,7 +278,8 @@ measures it with ``readpath.measure``. The bench also checks that Icarus
 gives the law's delay within 2 ps.
 
 The specification holds the model within 15% of the transistors at every
-corner. The results of the same runs are given below.
+corner. The results of the same runs are given below. The delay bench
+applies 10 uA against the read since the offset rows allow it.
 
 .. list-table::
    :header-rows: 1
@@ -287,40 +291,41 @@ corner. The results of the same runs are given below.
      - limit (%)
      - status
    * - tt
-     - 1.101
-     - 1.075
-     - 2.41
+     - 0.697
+     - 0.688
+     - 1.26
      - 15
      - met
    * - ss_cold
-     - 1.925
-     - 1.920
-     - 0.27
+     - 1.095
+     - 1.089
+     - 0.55
      - 15
      - met
    * - ff_hot
-     - 1.100
-     - 1.068
-     - 2.98
+     - 0.633
+     - 0.622
+     - 1.86
      - 15
      - met
    * - sf_cold
-     - 1.378
-     - 1.363
-     - 1.11
+     - 0.868
+     - 0.855
+     - 1.49
      - 15
      - met
    * - fs_cold
-     - 1.473
-     - 1.394
-     - 5.64
+     - 0.779
+     - 0.767
+     - 1.52
      - 15
      - met
 
 ``make model-plot`` sweeps the latch run at 3 to 16 uA, alone and against
 12 uA, at ss_cold and tt on the netlists of the model bench's runs
 (``doc/plots/model_delay.png``, data in ``doc/plots/model_delay.csv``,
-2026-12-25). Points outside the fit stay within 4% of the law, the
+2026-12-25, before the pass devices and the delay chain changed; not run
+again since). Points outside the fit stay within 4% of the law, the
 largest miss being 3.9% at ss_cold for 3 uA against 12 uA.
 
 .. image:: plots/model_delay.png

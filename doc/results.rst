@@ -4,7 +4,7 @@
 
 .. Written by scripts/results.py from build/signoff/; do not edit.
 
-Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4384f1d, verdict ``SIGNOFF OPEN``, on the drawn core extracted (capacitance only), the column, column select and write driver as schematics. A dash marks a corner where the row's bench does not run. The margin is the smallest distance inside the limit over the corners, in the row's unit, and is negative where the limit is missed.
+Configuration ``readpath``, final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4fed8d3, verdict ``SIGNOFF OPEN``, on the drawn core extracted (capacitance only), the column, column select and write driver as schematics. A dash marks a corner where the row's bench does not run. The margin is the smallest distance inside the limit over the corners, in the row's unit, and is negative where the limit is missed.
 
 .. list-table::
    :header-rows: 1
@@ -45,78 +45,78 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
    * - delay
      - at most 1.5
      - -
-     - 1.92
+     - 1.089
      - -
      - -
      - -
      - ns
-     - -0.4199
+     - 0.411
      - extracted core, schematic column
-     - open
+     - met
    * - wake
      - at most 10
-     - 5.676
-     - 6.084
-     - 5.566
-     - 5.879
-     - 5.782
+     - 5.485
+     - 5.704
+     - 5.4
+     - 5.587
+     - 5.545
      - ns
-     - 3.916
+     - 4.296
      - extracted core, schematic column
      - met
    * - bitline_difference
      - at most 50
-     - 119.2
-     - 187.3
-     - 125.3
-     - 161.8
-     - 132.1
+     - 91.59
+     - 87.07
+     - 101.3
+     - 97.79
+     - 79.39
      - mV
-     - -137.3
+     - -51.3
      - extracted core, schematic column
      - open
    * - sleep_current
      - at most 50
      - -
      - -
-     - 40.17
+     - 4.738
      - -
      - -
      - nA
-     - 9.828
+     - 45.26
      - extracted core, schematic column
      - met
    * - energy
      - at most 2
-     - 2.895
+     - 2.933
      - -
      - -
      - -
      - -
      - pJ
-     - -0.8953
+     - -0.9334
      - extracted core, schematic column
      - open
    * - model_agreement
      - at most 15
-     - 2.406
-     - 0.265
-     - 2.98
-     - 1.11
-     - 5.635
+     - 1.261
+     - 0.55
+     - 1.857
+     - 1.485
+     - 1.52
      - %
-     - 9.365
+     - 13.14
      - model against the extracted core
      - met
    * - conveyor_stability
      - at least 0
-     - 4612
-     - 4572
-     - 7672
-     - 4338
-     - 4703
+     - 3575
+     - 4082
+     - 3795
+     - 3844
+     - 3888
      - ohm
-     - 4338
+     - 3575
      - extracted core, schematic column
      - met
    * - logic_bench
@@ -176,107 +176,151 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
      - met
    * - load_to_cell
      - at least 1.2, at most 1.5
-     - 1.356
-     - 1.307
-     - 1.31
-     - 1.224
-     - 1.381
+     - 1.37
+     - 1.286
+     - 1.333
+     - 1.204
+     - 1.365
      - x
-     - 0.0238
+     - 0.00415
      - extracted core, schematic column
      - met
    * - offset_mean
      - at least -1, at most 1
-     - -0.5052
+     - -0.4063
      - -
      - -
      - -
      - -
      - uA
-     - 0.4948
+     - 0.5937
      - extracted core, schematic column
      - met
    * - offset_sigma
      - at most 1.5
-     - 1.627
+     - 1.157
      - -
      - -
      - -
      - -
      - uA
-     - -0.1275
+     - 0.3425
      - extracted core, schematic column
-     - open
+     - met
    * - replica_start
      - at least -4, at most 4
      - -
-     - -12.22
+     - -10.71
      - -
-     - -17.83
+     - -13.91
      - -
      - mV
-     - -13.83
+     - -9.913
      - extracted core, schematic column
      - open
    * - rail_collapsed_at_wake
      - at least -100, at most 100
-     - -0.232
-     - -0.19
+     - -0.213
+     - -0.176
+     - -0.197
+     - -0.152
      - -0.216
-     - -0.163
-     - -0.231
      - mV
-     - 99.77
+     - 99.78
      - extracted core, schematic column
      - met
    * - vvdd_rise
      - at most 2
      - -
-     - 1.288
+     - 1.267
      - -
-     - 1.255
+     - 1.235
      - -
      - ns
-     - 0.7123
+     - 0.733
      - extracted core, schematic column
      - met
    * - bias_settled_at_wake
      - at most 4
      - -
-     - 6.94
+     - 31.03
      - -
-     - 6.407
+     - 25.61
      - -
      - mV
-     - -2.94
+     - -27.03
      - extracted core, schematic column
      - open
+   * - p1_saturation
+     - at least 0
+     - 326
+     - 511.1
+     - 141.3
+     - 552.3
+     - 286.8
+     - mV
+     - 141.3
+     - extracted core, schematic column
+     - met
+   * - p2_saturation
+     - at least 0
+     - 470.9
+     - 635.6
+     - 323.9
+     - 695.9
+     - 412.7
+     - mV
+     - 323.9
+     - extracted core, schematic column
+     - met
+   * - n1_saturation
+     - at least 0
+     - 472.2
+     - 548.5
+     - 403.4
+     - 489.7
+     - 564.5
+     - mV
+     - 403.4
+     - extracted core, schematic column
+     - met
    * - load_saturation
      - at least 0
-     - 572.2
-     - 224.4
-     - 942.1
-     - 202.4
-     - 388.5
+     - 477
+     - 161.6
+     - 839.4
+     - 142.9
+     - 324.7
      - mV
-     - 202.4
+     - 142.9
      - extracted core, schematic column
      - met
    * - conveyor_balance
      - at least 0
-     - 2652
-     - 2128
-     - 3979
-     - 1758
-     - 2581
+     - 2280
+     - 2132
+     - 2509
+     - 1783
+     - 2282
      - ohm
-     - 1758
+     - 1783
      - extracted core, schematic column
      - met
+   * - rin_cell_drop
+     - at most 35
+     - 75.28
+     - 72.09
+     - 96.87
+     - 88.62
+     - 73.81
+     - mV
+     - -61.87
+     - extracted core, schematic column
+     - open
    * - cell_read_current
      - stretch
      - -
-     - 17.74
+     - 17.83
      - -
      - -
      - -
@@ -288,7 +332,7 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
      - stretch
      - -
      - -
-     - 0.04674
+     - 0.05144
      - -
      - -
      - nA
@@ -297,7 +341,7 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
      - printed, gates nothing
    * - offset_sigma_tt
      - stretch
-     - 1.627
+     - 1.157
      - -
      - -
      - -
@@ -309,7 +353,7 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
    * - offset_sigma_ss_cold
      - stretch
      - -
-     - 2.006
+     - 1.213
      - -
      - -
      - -
@@ -321,7 +365,7 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
      - stretch
      - -
      - -
-     - 1.504
+     - 1.07
      - -
      - -
      - uA
@@ -333,7 +377,7 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
      - -
      - -
      - -
-     - 1.707
+     - 1.195
      - -
      - uA
      - -
@@ -345,7 +389,7 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
      - -
      - -
      - -
-     - 1.862
+     - 1.258
      - uA
      - -
      - extracted core, schematic column
@@ -353,7 +397,7 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
    * - delay_stretch
      - stretch
      - -
-     - 1.92
+     - 1.089
      - -
      - -
      - -
@@ -363,11 +407,11 @@ Configuration ``readpath``, the final run of ``.ci/run`` on a clean clone, 2026-
      - printed, gates nothing
    * - delay_bitline_cap
      - stretch
-     - 0.691
-     - 5.034
-     - 1.154
-     - 0.424
-     - 3.426
+     - 2.531
+     - 3.057
+     - 2.086
+     - 2.777
+     - 3.037
      - %
      - -
      - extracted core, schematic column
@@ -382,10 +426,10 @@ The goals of the run are given below.
      - result
      - status
    * - sense_margin
-     - 1.4735 (at least 1)
+     - 2.3609 (at least 1)
      - met
 
-Configuration ``core``, the final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4384f1d, verdict ``SIGNOFF OPEN``, on each drawn cell extracted (capacitance only). A dash marks a corner where the row's bench does not run. The margin is the smallest distance inside the limit over the corners, in the row's unit, and is negative where the limit is missed.
+Configuration ``core``, final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4fed8d3, verdict ``SIGNOFF OPEN``, on each drawn cell extracted (capacitance only). A dash marks a corner where the row's bench does not run. The margin is the smallest distance inside the limit over the corners, in the row's unit, and is negative where the limit is missed.
 
 .. list-table::
    :header-rows: 1
@@ -401,38 +445,47 @@ Configuration ``core``, the final run of ``.ci/run`` on a clean clone, 2026-12-2
      - status
    * - conveyor_input_resistance
      - at least 0
-     - 4626
-     - 4599
-     - 7695
+     - 3582
+     - 4104
+     - 3808
      - ohm
-     - 4599
+     - 3582
      - extracted
      - met
    * - latch_resolve
      - at most 0.75
-     - 0.5031
-     - 0.9342
-     - 0.4333
+     - 0.4719
+     - 0.6243
+     - 0.388
      - ns
-     - -0.1842
+     - 0.1257
      - extracted
-     - open
+     - met
+   * - latch_to_dout
+     - at most 0.35
+     - 0.1937
+     - 0.3203
+     - 0.14
+     - ns
+     - 0.02966
+     - extracted
+     - met
    * - header_rail_rise
      - at most 2
-     - 0.9148
-     - 1.243
-     - 0.7627
+     - 0.9141
+     - 1.216
+     - 0.7656
      - ns
-     - 0.7567
+     - 0.7838
      - extracted
      - met
    * - output_latch_write
      - at most 0.35
-     - 0.2313
-     - 0.3442
-     - 0.1758
+     - 0.07042
+     - 0.103
+     - 0.05495
      - ns
-     - 0.005799
+     - 0.247
      - extracted
      - met
    * - conveyor_width
@@ -464,11 +517,11 @@ Configuration ``core``, the final run of ``.ci/run`` on a clean clone, 2026-12-2
      - met
    * - output_latch_width
      - at most 40
-     - 14.06
+     - 14.85
      - -
      - -
      - um
-     - 25.94
+     - 25.15
      - extracted
      - met
 
@@ -481,10 +534,10 @@ The goals of the run are given below.
      - result
      - status
    * - core_area_um2
-     - 2062.9 (at most 1500)
+     - 2088.5 (at most 1500)
      - open
 
-The drawn core's cells are given below, as the analog configuration measured them in the final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4384f1d. The cells are stacked in one column.
+The drawn core's cells are given below, as the analog configuration measured them in final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4fed8d3. The cells are stacked in one column.
 
 .. list-table::
    :header-rows: 1
@@ -497,18 +550,18 @@ The drawn core's cells are given below, as the analog configuration measured the
      - 1076.6 um2
    * - current_latch
      - 26.54 um
-     - 685.1 um2
+     - 701.1 um2
    * - header
      - 11.36 um
      - 128.3 um2
    * - output_latch
-     - 14.06 um
-     - 172.9 um2
+     - 14.85 um
+     - 182.6 um2
    * - core
      - 26.54 um
-     - 2062.9 um2
+     - 2088.5 um2
 
-The average supply currents are given below, from the energy bench (tt, 1.8 V, one read each 10 ns) and the sleep bench (ff_hot, 1.98 V, 85 C) of the read path, in the final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4384f1d.
+The average supply currents are given below, from the energy bench (tt, 1.8 V, one read each 10 ns) and the sleep bench (ff_hot, 1.98 V, 85 C) of the read path, in final run of ``.ci/run`` on a clean clone, 2026-12-25, commit 4fed8d3.
 
 .. list-table::
    :header-rows: 1
@@ -518,16 +571,16 @@ The average supply currents are given below, from the energy bench (tt, 1.8 V, o
      - current
    * - VDD, reads at 100 MHz
      - tt
-     - 65.2 uA
+     - 67.2 uA
    * - VDDA, reads at 100 MHz
      - tt
-     - 78.1 uA
+     - 75.9 uA
    * - input pins, reads at 100 MHz
      - tt
-     - 17.5 uA
+     - 19.9 uA
    * - VDD and VDDA in sleep, array excluded
      - ff_hot
-     - 40.2 nA
+     - 4.74 nA
    * - array in sleep, VSSA
      - ff_hot
      - 0.803 nA

@@ -97,15 +97,57 @@ first and fourth rows used the clamp before those stacks.
      - not run
      - not run
 
-The wells on VDD fix P1's saturation at every corner, but the higher
-bit-line level costs 0.11 ns of the delay row at ss_cold, and the wider
-pair 0.14 ns, through the data lines' charge. No trial reaches the 35 mV
-row at ff_hot, and the bit-line difference in a read falls by at most a
-sixth. The conveyor was therefore left as it was. p1_saturation,
-rin_cell_drop and bitline_difference stay open in signoff/pending.
+The wells on VDD fix P1's saturation at every corner, but on the
+schematic the higher bit-line level cost 0.11 ns of the delay row at
+ss_cold, and the wider pair 0.14 ns, through the data lines' charge. No
+trial reaches the 35 mV row at ff_hot, and the bit-line difference in a
+read falls by at most a sixth.
 
-Fix not made
-------------
+Fix
+---
+
+Once the pass devices and the delay chain had been changed (notes on
+the pass devices and on the delay chain), the wells on VDD were tried
+again on the extracted core, where they also take the wells' capacitance
+off the read lines. The replica's level reference carries a PMOS diode
+that stands for P1, and its well had to move to VDDA as well: without
+that, the replica's drain sat below the bit lines and the load ratio fell
+to 1.16 at ff_hot. The runs below are ``signoff sim`` on the extracted
+core, 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - wells on the sources
+     - wells on VDD
+   * - P1 margin to saturation, ff_hot
+     - -44.7 mV
+     - +141 mV
+   * - bit-line difference, five corners
+     - 86 to 127 mV
+     - 79 to 101 mV
+   * - rin times the cell current, ff_hot and sf_cold
+     - 190 and 100 mV
+     - 97 and 89 mV
+   * - load margin to saturation, sf_cold
+     - 190 mV
+     - 143 mV
+   * - load over cell current, five corners
+     - 1.22 to 1.38
+     - 1.20 to 1.37
+   * - offset sigma, five corners (30 samples)
+     - 1.26 to 1.57 uA
+     - 1.07 to 1.26 uA
+   * - delay, ss_cold
+     - 1.053 ns
+     - 1.089 ns
+
+The wells on VDD were kept. The input-resistance row and the bit-line
+row stay open.
+
+Still open
+----------
 
 The bit-line difference needs data lines that separate within a
 fraction of the 2.5 ns from CL to SEN: less charge on DL and DLB (the

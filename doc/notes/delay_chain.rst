@@ -260,3 +260,41 @@ The current latch and the output latch are still above their energy
 lines (0.70 pJ and 0.12 pJ). The current latch spends 0.05 pJ more than
 before, on the wider SEN buffer and PMOS pair, and the output latch 0.02
 pJ less without its driver.
+
+7 With the other changes of the read path
+-----------------------------------------
+
+After these sizes landed, the read pass devices became transmission
+gates (note on the pass devices), the delay bench's offset became the
+10 uA that the offset rows allow, and the P wells moved to VDD (note on
+the conveyor's read side). The final run of ``.ci/run`` on a clean clone
+(2026-12-25, commit 4fed8d3) then gives the figures below, all on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - value
+   * - delay (SEN to DOUT)
+     - ss_cold
+     - 1.089 ns
+   * - SEN to SENI, latch, latch node to OUT, OUT to DOUT
+     - ss_cold
+     - 0.197, 0.618, 0.174, 0.101 ns
+   * - latch_resolve (10 uA)
+     - ss_cold
+     - 0.624 ns, met
+   * - latch_to_dout
+     - ss_cold
+     - 0.320 ns, met
+   * - offset sigma, 30 samples
+     - tt
+     - 1.16 uA
+   * - current latch energy a read (VDD and VVDD)
+     - tt
+     - 0.91 pJ
+
+latch_resolve now meets its row, and the open items of section 6 are
+left with the energy lines.

@@ -69,5 +69,8 @@ too slowly on waking. The short unit was kept. It drives its stack about
 conveyor take back within the first read; the first read after the
 inverse writes is then no worse than a read that follows a read (85 to
 92 mV). The first read of the run, which follows waking and the first
-writes, still reaches 117 mV at ss_cold, and the bit-line row stays open
-for the reason given in the note on the conveyor's read side.
+writes, still reached 117 mV at ss_cold. With the P wells on VDD (note
+on the conveyor's read side) the final run of ``.ci/run`` (commit
+4fed8d3) gives 87 mV there, and 78 to 98 mV for the first reads after
+the inverse writes at the five corners. The bit-line row stays open for
+the reason given in the note on the conveyor's read side.

@@ -27,45 +27,54 @@ SystemVerilog sequencer on a 400 MHz clock runs the column.
 ## Results
 
 Every figure below comes from the final run: `.ci/run` on a clean clone
-with an empty HOME on 2026-12-25 (commit 4384f1d), which ran `signoff run
+with an empty HOME on 2026-12-25 (commit 4fed8d3), which ran `signoff run
 signoff/readpath.toml` and `signoff run signoff/core.toml` and took
-1778 s on 8 cores. The read path's rows simulate the drawn core
+706 s on 8 cores. The read path's rows simulate the drawn core
 (conveyor, current latch, header and output latch) from its extracted
-layout, capacitance only, and the column, column select and write driver
-from their schematics with junction areas and estimated wire loads. The
-table gives the worst corner of each row. The last line of each run is
-`SIGNOFF OPEN`, so the IP is not signed off: every row that fails is
-listed in `signoff/pending` with its reason. Every row at every corner,
-with its margin, is in `doc/results.rst`, and `doc/datasheet.rst` is the
-datasheet.
+layout, capacitance only, and the column, column select, bias, clamp and
+write driver from their schematics with junction areas and estimated
+wire loads. The table gives the worst corner of each row. The last line
+of each run is `SIGNOFF OPEN`, so the IP is not signed off: every row
+that fails is listed in `signoff/pending` with its reason. Every row at
+every corner, with its margin, is in `doc/results.rst`, and
+`doc/datasheet.rst` is the datasheet.
 
 | row | limit | result | worst corner | source | status |
 |---|---|---|---|---|---|
 | write and read back 32 words (function, function_typical) | 32 reads | 32 | all five | extracted core | met |
-| SEN to DOUT, read of 0 against the measured mean + 6 sigma, 12.7 uA (delay) | 1.5 ns | 1.920 ns | ss_cold | extracted core | open |
-| SLEEP falling to valid DOUT, smallest passing wait (wake) | 10 ns | 6.08 ns, wait 0 | ss_cold | extracted core | met |
-| BL to BLB while sensing (bitline_difference) | 50 mV | 187 mV | ss_cold | extracted core | open |
-| read-path current in sleep (sleep_current) | 50 nA | 40.2 nA | ff_hot | extracted core | met |
-| energy a read at 100 MHz, input pins counted (energy) | 2.0 pJ | 2.90 pJ | tt | extracted core | open |
-| model against transistors, SEN to DOUT (model_agreement) | 15% | 5.6% | fs_cold | model against the extracted core | met |
-| sense margin (goal) | 1.0 | 1.47 | sigma at ss_cold | extracted core | met |
-| offset mean, 30 samples (offset_mean, project, judged at tt) | within 1 uA | -0.51 uA | tt | extracted core | met |
-| offset sigma, 30 samples (offset_sigma, project, judged at tt, printed at every corner) | 1.5 uA | 1.63 uA at tt, 2.01 uA at ss_cold | ss_cold | extracted core | open |
-| load over cell current (load_to_cell, project) | 1.2 to 1.5 | 1.22 to 1.38 | sf_cold | extracted core | met |
-| VVDD to 95% after SLEEP falls (vvdd_rise, project) | 2 ns | 1.29 ns | ss_cold | extracted core | met |
-| VB 2.5 ns after waking (replica_start, project) | 4 mV | 17.8 mV | sf_cold | extracted core | open |
-| conveyor input resistance at the read point and at balance (project) | above 0 | 1758 ohm at least | sf_cold | extracted core | met |
-| delay change with twice the bit-line capacitance (stretch) | 15% | 5.0% | ss_cold | extracted core | met |
+| SEN to DOUT, read of 0 against 10 uA, the mean + 6 sigma that the offset rows allow (delay) | 1.5 ns | 1.089 ns | ss_cold | extracted core | met |
+| SLEEP falling to valid DOUT, smallest passing wait (wake) | 10 ns | 5.70 ns, wait 0 | ss_cold | extracted core | met |
+| BL to BLB while sensing (bitline_difference) | 50 mV | 101 mV | ff_hot | extracted core | open |
+| read-path current in sleep (sleep_current) | 50 nA | 4.7 nA, 2.7 nA of it from VDDA | ff_hot | extracted core | met |
+| energy a read at 100 MHz, input pins counted (energy) | 2.0 pJ | 2.93 pJ | tt | extracted core | open |
+| model against transistors, SEN to DOUT (model_agreement) | 15% | 1.9% | ff_hot | model against the extracted core | met |
+| sense margin (goal) | 1.0 | 2.36 | sigma at fs_cold | extracted core | met |
+| offset mean, 30 samples (offset_mean, project, judged at tt) | within 1 uA | -0.41 uA | tt | extracted core | met |
+| offset sigma, 30 samples (offset_sigma, project, judged at tt, printed at every corner) | 1.5 uA | 1.16 uA at tt, 1.07 to 1.26 uA at the others | fs_cold | extracted core | met |
+| load over cell current (load_to_cell, project) | 1.2 to 1.5 | 1.20 to 1.37 | sf_cold | extracted core | met |
+| VVDD to 95% after SLEEP falls (vvdd_rise, project) | 2 ns | 1.27 ns | ss_cold | extracted core | met |
+| VB 2.5 ns after waking (replica_start, project) | 4 mV | 13.9 mV | sf_cold | extracted core | open |
+| VB over the first read after waking (bias_settled_at_wake, project) | 4 mV | 31.0 mV | ss_cold | extracted core | open |
+| conveyor devices' margin to saturation (p1, p2, n1_saturation, project) | above 0 | 141 mV at least | ff_hot | extracted core | met |
+| conveyor input resistance at the read point and at balance (project) | above 0 | 1783 ohm at least | sf_cold | extracted core | met |
+| input resistance times cell current (rin_cell_drop, project) | 35 mV | 97 mV | ff_hot | extracted core | open |
+| delay change with twice the bit-line capacitance (stretch) | 15% | 3.1% | ss_cold | extracted core | met |
+| SEN to DOUT within 1.0 ns (stretch) | 1.0 ns | 1.089 ns | ss_cold | extracted core | missed, gates nothing |
 | sequencer bench, failures (logic_bench) | 0 | 0 | one run | model and RTL in Icarus | met |
 | sequencer outputs unknown after reset (logic_reset) | 0 | 0 | one run | RTL in Icarus | met |
 | sequencer setup slack, slow and fast corners, 5% derate (logic_setup) | 0 ns | 0.052 ns | slow (ss, -40 C, 1.60 V) | routed sequencer | met |
 | sequencer hold slack, same run (logic_hold) | 0 ns | 0.117 ns | fast | routed sequencer | met |
 | sequencer routing and antenna violations, same run (logic_routed) | 0 | 0 | | routed sequencer | met |
 | core cells: DRC (KLayout and Magic), LVS, extraction | clean | clean | four cells | layout | met |
-| core latch resolving a weak read, SEN to OUT (latch_resolve, project) | 0.75 ns | 0.934 ns | ss_cold | extracted cell | open |
+| core latch resolving a weak read against 10 uA, SEN to OUT (latch_resolve, project) | 0.75 ns | 0.624 ns | ss_cold | extracted cell | met |
+| core latch node to DOUT (latch_to_dout, project) | 0.35 ns | 0.320 ns | ss_cold | extracted cells | met |
 | core width | 40 um | 26.5 um | | layout | met |
-| core area (goal of the plan) | 1,500 um2 | 2,063 um2 | | layout | open |
-| planted faults: header at a fifth, DOUT driver at minimum length, wait counter one short, latch finger left off | caught | 4 of 4 | | | met |
+| core area (goal of the plan) | 1,500 um2 | 2,089 um2 | | layout | open |
+| planted faults: header at a fifth, DOUT holding PMOS at minimum length, mirror copies at half width, wait counter one short, latch finger left off | caught | 5 of 5 | | | met |
+
+The delay bench prints its stage times and the energy bench each block's
+share; both stand against the plan's budgets in `doc/budgets.rst`
+(sections 6 and 7).
 
 The crossings outside the five corners are schematic runs of `make
 crossings`, recorded with their misses in `doc/crossings.rst`.
