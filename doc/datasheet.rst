@@ -90,8 +90,9 @@ and RBL and RBLB rest at VDDA and the data lines at VDD.
 
 The bit lines reach the conveyor through low-Vt transmission gates on CL
 and CLB. Their PMOS conducts at the cold corners, where the bit lines sit
-near 1.2 V, and their NMOS at ff_hot, where they sit near 0.65 V; being
-narrow, they put little channel charge on the lines at the CL edge.
+near 1.24 V, and their NMOS at ff_hot, where they sit near 0.82 V (cell
+bench, sensing level, final CI run of 2026-12-25). Being narrow, they
+put little channel charge on the lines at the CL edge.
 
 The bit-line loads are biased from a replica of the cell's read stack
 whose access drain is held at the bit-line level, so the load current

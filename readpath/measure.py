@@ -146,23 +146,30 @@ def block_starts(reads):
     return [0] + [index + 1 for index, spacing in enumerate(spacings) if spacing > 2 * shortest]
 
 
-def measure_delay(path, vdd, number, listing=None):
-    """Figure of the delay bench: sen_to_dout_ns of one read."""
+def read_delays(path, vdd, numbers, listing=None):
+    """{number: (read, SEN to DOUT in ns)} of some reads of one delay file, loaded once."""
     waves = load(path, DELAY_COLUMNS)
     reads = find_reads(waves, vdd)
     if listing is not None:
         report(reads, listing)
-    if not 0 <= number < len(reads):
-        raise WaveError(f"{waves.path}: read {number} asked, {len(reads)} seen")
+    found = {}
+    for number in numbers:
+        if not 0 <= number < len(reads):
+            raise WaveError(f"{waves.path}: read {number} asked, {len(reads)} seen")
+        read = reads[number]
+        if not read.correct:
+            raise WaveError(f"{waves.path}: read {number} is wrong: {read.reason}")
+        crossing = last_crossing(waves.time, waves["dout"], read, vdd)
+        if crossing is None:
+            raise WaveError(f"{waves.path}: DOUT never crosses {vdd / 2:.3f} V in read {number}, "
+                            "so it has no delay")
+        found[number] = (read, (crossing - read.t_sen) * 1e9)
+    return found
 
-    read = reads[number]
-    if not read.correct:
-        raise WaveError(f"{waves.path}: read {number} is wrong: {read.reason}")
-    crossing = last_crossing(waves.time, waves["dout"], read, vdd)
-    if crossing is None:
-        raise WaveError(f"{waves.path}: DOUT never crosses {vdd / 2:.3f} V in read {number}, "
-                        "so it has no delay")
-    return {"sen_to_dout_ns": (crossing - read.t_sen) * 1e9}
+
+def measure_delay(path, vdd, number, listing=None):
+    """Figure of the delay bench: sen_to_dout_ns of one read."""
+    return {"sen_to_dout_ns": read_delays(path, vdd, [number], listing)[number][1]}
 
 
 def measure_delays(path, vdd, numbers, listing=None, stages=None):
@@ -172,13 +179,12 @@ def measure_delays(path, vdd, numbers, listing=None, stages=None):
     """
     if not numbers:
         raise WaveError(f"{path}: no read asked")
-    figures = {f"read{number}_ns": measure_delay(path, vdd, number, listing)["sen_to_dout_ns"]
-               for number in numbers}
+    reads = read_delays(path, vdd, numbers, listing)
+    figures = {f"read{number}_ns": delay for number, (_, delay) in reads.items()}
     slowest = largest(list(figures.values()))
     result = {"sen_to_dout_ns": slowest, **figures}
     if stages is not None:
-        number = next(number for number in numbers if figures[f"read{number}_ns"] == slowest)
-        read = find_reads(load(path, DELAY_COLUMNS), vdd)[number]
+        read = next(read for read, delay in reads.values() if delay == slowest)
         result.update(stage_times(stages, vdd, read))
     return result
 
@@ -276,12 +282,12 @@ def bias_in_first_read(waves, t_wake, settled, t_settled, vdd):
     t_off = first_crossing(waves.time, waves["sen"], vdd / 2, "fall", after=t_cl)
     if t_off is None:
         raise WaveError(f"{waves.path}: SEN never falls after the first CL edge")
+    if t_ref + (t_off - t_cl) > settled.time[-1]:
+        raise WaveError(f"{settled.path}: ends before the first read of the settled wait does")
     inside = waves.time[(waves.time > t_cl) & (waves.time < t_off)]
     offsets = np.concatenate(([0.0], inside - t_cl, [t_off - t_cl]))
     here = np.interp(t_cl + offsets, waves.time, waves["vb"])
     there = np.interp(t_ref + offsets, settled.time, settled["vb"])
-    if t_ref + offsets[-1] > settled.time[-1]:
-        raise WaveError(f"{settled.path}: ends before the first read of the settled wait does")
     return float(np.abs(here - there).max())
 
 

@@ -27,8 +27,8 @@ xsa   BL  CLB LA  VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 xsb   BLB CLB LB  VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * read pass devices, low-Vt transmission gates
-* The bit lines sit near 1.2 V at ss_cold, where only the PMOS conducts,
-* and near 0.65 V at ff_hot, where the NMOS takes over. At 24 um the
+* The bit lines sit near 1.24 V at ss_cold, where only the PMOS
+* conducts, and near 0.82 V at ff_hot, where the NMOS takes over. At 24 um the
 * PMOS alone injected enough channel charge at the CL edge to set most
 * of the offset: 8 um took sigma at ss_cold from 2.0 to 1.3 uA and the
 * delay row from 1.92 to 1.65 ns (extracted core).

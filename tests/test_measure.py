@@ -331,13 +331,18 @@ def test_stage_times_add_up_to_the_delay(tmp_path):
     assert result["stage_latch_ns"] == pytest.approx(0.75, abs=1e-3)
 
 
+def run_stages(folder, signals, name):
+    """The delay command on the reads of stage_files with other stage signals."""
+    delay, _ = stage_files(folder, 0)
+    stages = write(folder / name, measure.STAGE_COLUMNS, signals, 20)
+    return run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+
+
 def test_stage_output_is_the_falling_nodes_own(tmp_path):
     # AB falls, but only OUT (the output of A) rises: the output stage has no end.
     signals = stage_signals(0, falling="ab")
     signals["out"], signals["outb"] = signals["outb"], signals["out"]
-    delay, _ = stage_files(tmp_path, 0)
-    stages = write(tmp_path / "swapped.txt", measure.STAGE_COLUMNS, signals, 20)
-    code, stdout, stderr = run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+    code, stdout, stderr = run_stages(tmp_path, signals, "swapped.txt")
     assert code != 0
     assert stdout == ""
     assert "OUTB never crosses" in stderr
@@ -355,9 +360,7 @@ def test_stage_latch_that_never_falls_fails(tmp_path):
 def test_stage_file_of_another_run_fails(tmp_path):
     signals = stage_signals(0)
     signals["sen"] = step(0, VDD, 5) + step(VDD, 0, 8) + step(0, VDD, 15.5) + step(VDD, 0, 18)
-    delay, _ = stage_files(tmp_path, 0)
-    stages = write(tmp_path / "other.txt", measure.STAGE_COLUMNS, signals, 20)
-    code, stdout, stderr = run("delay", delay, "--read", 1, "--stages", stages, "--vdd", VDD)
+    code, stdout, stderr = run_stages(tmp_path, signals, "other.txt")
     assert code != 0
     assert stdout == ""
     assert "as in the delay file" in stderr
