@@ -28,5 +28,6 @@ Fix
 XEN1 is drawn at L = 0.5 um. ``signoff sim`` of the sleep bench at
 ff_hot on the extracted core (2026-12-25) then gave 4.7 nA, 2.7 nA of it
 from VDDA, and the final run of ``.ci/run`` (commit 4fed8d3) the same.
-The enable's edge at the end of a read is a little slower; the read
-bench's figures at ss_cold and tt did not move by more than 0.4 mV.
+The enable's edge at the end of a read is a little slower; at ss_cold
+the read bench's bit-line difference moved from 117.6 to 117.3 mV and
+the delay bench from 1.0530 to 1.0526 ns.
