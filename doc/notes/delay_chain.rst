@@ -119,7 +119,7 @@ ss_cold and 0.132 V at tt, against 10% of VDD.
 4 Results
 ---------
 
-The figures below are from `signoff sim` on the extracted core on
+The figures below are from ``signoff sim`` on the extracted core on
 2026-12-25. The stage times of the delay bench come from a copy of the
 bench that saves the inner nodes, and that copy runs about 30 ps faster
 than the bench itself.

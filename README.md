@@ -37,7 +37,10 @@ wire loads. The table gives the worst corner of each row. The last line
 of each run is `SIGNOFF OPEN`, so the IP is not signed off: every row
 that fails is listed in `signoff/pending` with its reason. Every row at
 every corner, with its margin, is in `doc/results.rst`, and
-`doc/datasheet.rst` is the datasheet.
+`doc/datasheet.rst` is the datasheet. A later clean-clone run of
+`.ci/run` on commit da16ed3, after changes to measurement code, tests
+and docs only, took 723 s and gave every figure of both configurations
+unchanged.
 
 | row | limit | result | worst corner | source | status |
 |---|---|---|---|---|---|
