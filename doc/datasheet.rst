@@ -59,7 +59,9 @@ The top subcircuit ``readpath`` has the pins below, in subcircuit order.
      - read data, held through sleep
    * - VDDA
      - supply
-     - cells, loads, replica and column select
+     - cells, loads, replica and column select, at the same voltage as
+       VDD, on a pin of its own so that the array's current can be told
+       apart. Writes fail with VDD at 1.62 V and VDDA at 1.98 V.
    * - VDD
      - supply
      - header, conveyor logic, latch buffers, output latch, write driver
@@ -109,6 +111,12 @@ The output latch is written only through stacks enabled by SEN. The
 same stacks write D, DB and DOUT, so DOUT follows the latch's output
 with no driver stage, and an inverter from DB holds DOUT through sleep.
 
+SLEEP must be high while the supplies ramp, as the sequencer's reset
+holds it, because the replica bias starts when SLEEP falls. Its loop
+also has a state with almost no current, which sleep ends by pulling VB
+to VSS. A path powered up awake can settle in that state with its loads
+almost off, and its reads of 0 then fail until it has slept once.
+
 4 Timing of a read from sleep
 =============================
 
@@ -136,10 +144,14 @@ project's rows and their reasons are in ``signoff/readpath.toml`` and
 ``signoff/core.toml``, and rows that are open stand in
 ``signoff/pending`` with their reasons. The tables, the core's area and
 the supply currents are written by ``scripts/results.py`` from the run
-named in their first lines. The offset rows run 30 samples at every
-corner. The sign-off command judges them at tt and prints the sigma of
-each other corner as a row of its own (``offset_sigma_ss_cold`` and so
-on), which gates nothing.
+named in their first lines. The offset is the current injected on BL
+alone, with no word selected, at which the read flips. Each trial
+follows a read of 1, and no cell sinks current from either bit line at
+the flip. The offset rows and the sense margin take the offset at that
+condition, and the offset rows run 30 samples at every corner. The
+sign-off command judges them at tt and prints the sigma of each other
+corner as a row of its own (``offset_sigma_ss_cold`` and so on), which
+gates nothing.
 
 .. include:: results.rst
 

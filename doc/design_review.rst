@@ -439,3 +439,10 @@ the README names the final run.
        (``wake.vb_read_mv``), and ``replica_start`` at ss_cold and
        sf_cold. Open: 31.0 and 25.6 mV against 4 mV (4.0 and 3.8 mV at
        the CL edge itself); 10.7 and 13.9 mV 2.5 ns after SLEEP falls.
+   * - datasheet
+     - VDDA at 1.98 V with VDD at 1.62 V loses writes, and a power-up
+       with SLEEP low fails reads of 0. Neither condition, nor the
+       offset's, was stated.
+     - major
+     - Datasheet and README state them.
+     - Documents only.

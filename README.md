@@ -51,9 +51,9 @@ unchanged.
 | read-path current in sleep (sleep_current) | 50 nA | 4.7 nA, 2.7 nA of it from VDDA | ff_hot | extracted core | met |
 | energy a read at 100 MHz, input pins counted (energy) | 2.0 pJ | 2.93 pJ | tt | extracted core | open |
 | model against transistors, SEN to DOUT (model_agreement) | 15% | 1.9% | ff_hot | model against the extracted core | met |
-| sense margin (goal) | 1.0 | 2.36 | sigma at fs_cold | extracted core | met |
-| offset mean, 30 samples (offset_mean, project, judged at tt) | within 1 uA | -0.41 uA | tt | extracted core | met |
-| offset sigma, 30 samples (offset_sigma, project, judged at tt, printed at every corner) | 1.5 uA | 1.16 uA at tt, 1.07 to 1.26 uA at the others | fs_cold | extracted core | met |
+| offset mean, the current injected on BL alone, with no word selected, at which the read flips, 30 samples (offset_mean, project, judged at tt) | within 1 uA | -0.41 uA | tt | extracted core | met |
+| offset sigma of the same current, 30 samples (offset_sigma, project, judged at tt, printed at every corner) | 1.5 uA | 1.16 uA at tt, 1.07 to 1.26 uA at the others | fs_cold | extracted core | met |
+| sense margin, from the offset sigma of the same current (goal) | 1.0 | 2.36 | sigma at fs_cold | extracted core | met |
 | load over cell current (load_to_cell, project) | 1.2 to 1.5 | 1.20 to 1.37 | sf_cold | extracted core | met |
 | VVDD to 95% after SLEEP falls (vvdd_rise, project) | 2 ns | 1.27 ns | ss_cold | extracted core | met |
 | VB 2.5 ns after waking (replica_start, project) | 4 mV | 13.9 mV | sf_cold | extracted core | open |
