@@ -147,11 +147,10 @@ the supply currents are written by ``scripts/results.py`` from the run
 named in their first lines. The offset is the current injected on BL
 alone, with no word selected, at which the read flips. Each trial
 follows a read of 1, and no cell sinks current from either bit line at
-the flip. The offset rows and the sense margin take the offset at that
-condition, and the offset rows run 30 samples at every corner. The
-sign-off command judges them at tt and prints the sigma of each other
-corner as a row of its own (``offset_sigma_ss_cold`` and so on), which
-gates nothing.
+the flip. The offset rows run 30 samples at every corner. The sign-off
+command judges them at tt and prints the sigma of each other corner as a
+row of its own (``offset_sigma_ss_cold`` and so on), which gates
+nothing.
 
 .. include:: results.rst
 
@@ -212,7 +211,9 @@ The core is drawn by ``layout/core.py``, with its four cells stacked in
 one column. Its width and area are given in section 5, from the analog
 run. It is within the plan's width of 40 um and over the plan's area of
 1,500 um2, because the conveyor's four matched 14.5 um poly resistors
-and their dummies take about 400 um2.
+and their dummies take 379 um2. That is their resistor implant region,
+19.1 by 19.9 um, measured on the GDS that ``make layout`` draws at
+commit dfb9028, whose drawing is that of the run named in section 5.
 
 10 Corner crossings
 ===================

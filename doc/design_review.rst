@@ -440,9 +440,9 @@ the README names the final run.
        sf_cold. Open: 31.0 and 25.6 mV against 4 mV (4.0 and 3.8 mV at
        the CL edge itself); 10.7 and 13.9 mV 2.5 ns after SLEEP falls.
    * - datasheet
-     - VDDA at 1.98 V with VDD at 1.62 V loses writes, and a power-up
-       with SLEEP low fails reads of 0. Neither condition, nor the
-       offset's, was stated.
+     - The documents omitted VDDA at VDD, SLEEP high at power-up and the
+       offset's condition (notes on writes with VDDA above VDD and on
+       power-up with SLEEP low).
      - major
      - Datasheet and README state them.
      - Documents only.
