@@ -115,7 +115,7 @@ SLEEP must be high while the supplies ramp, as the sequencer's reset
 holds it, because the replica bias starts when SLEEP falls. Its loop
 also has a state with almost no current, which sleep ends by pulling VB
 to VSS. A path powered up awake can settle in that state with its loads
-almost off, and its reads of 0 then fail until it has slept once.
+almost off, and its reads of 0 can then fail until it has slept once.
 
 4 Timing of a read from sleep
 =============================

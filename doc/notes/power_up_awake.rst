@@ -18,10 +18,11 @@ corner.
 Cause
 -----
 
-The replica loop has a state with almost no current. Nothing in the
-bias block drives it out of that state except sleep, which holds S and
-VB at VSS, so that the VB diode charges VB from below at full VSG when
-SLEEP falls.
+The replica loop has a state with almost no current. Sleep takes it
+out of that state, because it holds S and VB at VSS, so that the VB
+diode charges VB from below at full VSG when SLEEP falls. Without sleep
+the loop left that state by itself within the run at tt, and had not
+left it by the end of the run at ss_cold.
 
 Fix
 ---

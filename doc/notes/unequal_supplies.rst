@@ -20,7 +20,7 @@ Cause
 The word line swings to VDD, so the access device is weak against the
 cell's pull-up on VDDA. The PMOS on VDDA that are gated from VDD-level
 signals, among them the column select's WE-gated pull-ups (XQA2 and
-XQB2), are not turned off when VDDA sits 0.36 V above VDD.
+XQB2), are not fully turned off when VDDA sits 0.36 V above VDD.
 
 Fix
 ---
