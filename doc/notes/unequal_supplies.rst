@@ -9,7 +9,7 @@ Failure
 -------
 
 With VDD at 1.62 V and VDDA at 1.98 V, at tt and 27 C with every input
-driven from VDD, every write that changed a cell was lost, both in a
+driven from VDD, writes that changed a cell were lost, both in a
 pattern written and read back and in a single write while awake. VDDA
 at 1.98 V with VDD at 1.71, 1.80 or 1.89 V, and VDD at 1.98 V with VDDA
 at 1.62 V, wrote and read correctly.
